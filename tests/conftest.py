@@ -1,0 +1,50 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from novwind.blocks import fst
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="session")
+def design():
+    return fst.FstParameters.from_toml(ROOT / "designs" / "fst.toml")
+
+
+@pytest.fixture(scope="session")
+def fst_gds(tmp_path_factory, design):
+    path = tmp_path_factory.mktemp("fst") / "fst.gds"
+    fst.write_gds(fst.build(design), path)
+    return path
+
+
+def read_layout(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cells()[0]
+
+
+def region(layout, cell, layer):
+    result = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+    result.merge()
+    return result
+
+
+def kit_drc(gds, top, run_dir):
+    # the kit's own deck, density left to the finished tile
+    import os
+    import subprocess
+
+    import klayout.rdb as rdb
+
+    deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+    python = os.environ.get("PYTHON_EXE", "python3")
+    result = subprocess.run([python, str(deck), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
+                             "--no_density", "--mp=1"], capture_output=True, text=True, timeout=600)
+    reports = list(Path(run_dir).glob("*_full.lyrdb"))
+    assert reports, f"kit DRC wrote no report (exit {result.returncode}):\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
+    database = rdb.ReportDatabase()
+    database.load(str(reports[0]))
+    return {category.name(): category.num_items() for category in database.each_category() if category.num_items()}

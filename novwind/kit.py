@@ -25,8 +25,8 @@ class RuleError(ValueError):
     pass
 
 
-def kit_root(kit=KIT_NAME):
-    pdk_root = os.environ.get("PDK_ROOT")
+def kit_root(kit=KIT_NAME, pdk_root=None):
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise KitError("PDK_ROOT is not set, so the kit cannot be found")
     root = Path(pdk_root) / kit

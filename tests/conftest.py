@@ -3,6 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from novwind import kit
 from novwind.blocks import fst
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,3 +49,11 @@ def kit_drc(gds, top, run_dir):
     database = rdb.ReportDatabase()
     database.load(str(reports[0]))
     return {category.name(): category.num_items() for category in database.each_category() if category.num_items()}
+
+
+def bridge_east_crossing(layout, top):
+    """Join the two coils with TopMetal2 across the lanes of the outermost east crossing."""
+    region = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("TopVia2"))))
+    east = max((polygon.bbox() for polygon in region.each() if abs(polygon.bbox().center().y) < 1000),
+               key=lambda box: box.center().x)
+    top.shapes(layout.layer(*kit.layer("TopMetal2"))).insert(db.Box(east.left - 4000, -500, east.right, 500))

@@ -3,7 +3,7 @@ import pytest
 
 from novwind import kit
 from novwind.checks import connectivity
-from tests.conftest import read_layout
+from tests.conftest import bridge_east_crossing, read_layout
 
 
 def edited(fst_gds, tmp_path, edit):
@@ -26,12 +26,7 @@ def test_built_transformer_has_exactly_two_nets(fst_gds):
 
 
 def test_bridge_between_crossing_lanes_is_a_short(fst_gds, tmp_path):
-    def bridge(layout, top):
-        region = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("TopVia2"))))
-        east = max((polygon.bbox() for polygon in region.each() if abs(polygon.bbox().center().y) < 1000),
-                   key=lambda box: box.center().x)
-        top.shapes(layout.layer(*kit.layer("TopMetal2"))).insert(db.Box(east.left - 4000, -500, east.right, 500))
-    report = edited(fst_gds, tmp_path, bridge)
+    report = edited(fst_gds, tmp_path, bridge_east_crossing)
     assert not report.passed
     assert any(problem.startswith("short:") for problem in report.problems)
 

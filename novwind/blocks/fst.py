@@ -199,7 +199,7 @@ def coil_shapes(parameters, f=None):
         add_box(layer, box)
     add_box(TOP_METAL, (end - half, pad_low, end + half, top))
 
-    labels = {"P1": (lead, top - half), "P3": (end, top - half)}
+    labels = {"P1": (lead, top - f.gap // 2), "P3": (end, top - f.gap // 2)}
     return shapes, labels
 
 

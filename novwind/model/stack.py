@@ -1,12 +1,10 @@
 import functools
-import os
 import re
 import shutil
 import subprocess
 from dataclasses import dataclass
-from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from novwind import kit
 ITF_FILE = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 SPEC_FILE = "libs.doc/doc/SG13G2_os_process_spec.pdf"
 
@@ -88,24 +86,14 @@ class Metal:
         return self.bottom.value + 0.5 * self.thickness.value
 
 
-class SpecParseError(RuntimeError):
+class SpecParseError(kit.KitError):
     pass
 
 
-def kit_root(pdk_root=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set, so the SG13G2 kit cannot be found")
-    kit = Path(root) / KIT
-    if not kit.is_dir():
-        raise RuntimeError(f"SG13G2 kit not found at {kit}")
-    return kit
-
-
 def _kit_file(relative, pdk_root):
-    path = kit_root(pdk_root) / relative
+    path = kit.kit_root(pdk_root=pdk_root) / relative
     if not path.is_file():
-        raise RuntimeError(f"kit file not found: {path}")
+        raise kit.KitError(f"the kit has no {relative}")
     return path
 
 
@@ -134,7 +122,7 @@ def _read_itf(path):
                 )
             )
     if not layers:
-        raise RuntimeError(f"no layers parsed from {path}")
+        raise kit.KitError(f"no layers parsed from {ITF_FILE}")
     return tuple(layers)
 
 
@@ -146,7 +134,7 @@ def read_itf(pdk_root=None):
 @functools.lru_cache(maxsize=None)
 def _spec_text(path):
     if shutil.which("pdftotext") is None:
-        raise RuntimeError(
+        raise kit.KitError(
             "pdftotext is not installed (Debian package poppler-utils); "
             "it is needed to read the corner limits from the process specification"
         )
@@ -217,7 +205,7 @@ def metal_stack(corner=NOMINAL, pdk_root=None):
     conductors = {layer.name: layer for layer in layers if layer.kind == "conductor"}
     missing = [name for name in METALS + ("Activ",) if name not in conductors]
     if missing:
-        raise RuntimeError(f"conductors missing from {ITF_FILE}: {', '.join(missing)}")
+        raise kit.KitError(f"conductors missing from {ITF_FILE}: {', '.join(missing)}")
     positions = _nominal_positions(layers)
 
     rows = read_spec_rows(pdk_root) if corner != NOMINAL else {}
@@ -236,7 +224,7 @@ def metal_stack(corner=NOMINAL, pdk_root=None):
         bottom_nominal, bottom_sources = positions[name]
         gap = bottom_nominal - lower_top_nominal
         if gap <= 0:
-            raise RuntimeError(f"{name} does not clear {lower.name} in {ITF_FILE}")
+            raise kit.KitError(f"{name} does not clear {lower.name} in {ITF_FILE}")
 
         if corner == NOMINAL:
             thickness = Value(layer.thickness, (layer.source,))

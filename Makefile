@@ -1,0 +1,39 @@
+PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
+KIT_LVS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+SOURCES := $(shell find novwind -name '*.py') pyproject.toml
+LAYOUTS = build/gds/fst.gds build/gds/fst_crossing_2.gds build/gds/fst_crossing_4.gds
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all deps test pytest lvs-kit signoff clean
+
+all: $(LAYOUTS)
+
+deps: build/deps.stamp
+
+build/deps.stamp: pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore \
+	    $$($(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
+	touch $@
+
+build/gds/fst.gds: designs/fst.toml $(SOURCES) build/deps.stamp
+	$(PYTHON) -m novwind.blocks.fst designs/fst.toml $@
+
+build/gds/fst_crossing_%.gds: designs/fst.toml $(SOURCES) build/deps.stamp
+	$(PYTHON) -m novwind.blocks.fst designs/fst.toml $@ --crossing $*
+
+test: all
+	$(MAKE) --no-print-directory -k pytest lvs-kit signoff
+
+pytest: all
+	$(PYTHON) -m pytest -q
+
+lvs-kit: build/gds/fst.gds
+	$(PYTHON) -m novwind.checks.kit_lvs build/gds/fst.gds cells/fst.cdl build/lvs/fst
+
+signoff: all
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf build

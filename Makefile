@@ -1,6 +1,4 @@
 PYTHON ?= python3
-PYTHON_EXE ?= $(PYTHON)
-KIT_LVS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 SOURCES := $(shell find novwind -name '*.py') pyproject.toml
 LAYOUTS = build/gds/fst.gds build/gds/fst_crossing_2.gds build/gds/fst_crossing_4.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -5,6 +5,7 @@ import subprocess
 from dataclasses import dataclass
 
 from novwind import kit
+
 ITF_FILE = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 SPEC_FILE = "libs.doc/doc/SG13G2_os_process_spec.pdf"
 

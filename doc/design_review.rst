@@ -144,8 +144,9 @@ Second review
        above the 8 um pitch, and the formula gives k = 0.81 at thick where the Neumann sum
        over the centre lines gives 0.674. The case held.
      - high
-     - The lower metal was moved to Metal5, which the same Neumann sum puts at k = 0.726 at
-       the thick corner for 4 turns in a 160 um octagon. The model, the rf bench and the
+     - The lower metal was moved to Metal5, which the same Neumann sum puts at k = 0.725 at
+       the thick corner for the tracks that ``designs/fst.toml`` draws. The margin over 0.7
+       is small and does not yet include the crossings and leads as drawn. The model, the rf bench and the
        search will take K from the Neumann M over sqrt(L1 L2) at each stack corner, never
        from the formula. They are not built yet.
      - The run of ``studies/coupling_neumann.py`` recorded in

@@ -73,6 +73,9 @@ lines of both coils at each stack corner (the run of `studies/coupling_neumann.p
 | Metal4 | 0.745 | 0.699 | 0.817 | 3.14 |
 | Metal5 | 0.770 | 0.726 | 0.827 | 3.14 |
 
+For the tracks that `designs/fst.toml` draws (Metal5, d_avg 129 um), the same run gives
+k = 0.725 and L1 = 3.04 nH at the thick corner, and k = 0.768 and L1 = 3.07 nH nominal.
+
 The closed-form estimate overstates k by 0.10 to 0.13 because the centre planes of the two turn
 metals lie further apart than the track pitch allows for, so it is not used to choose the
 design. Metal5 is the only lower metal that keeps k above the 0.7 of the coupling row at the

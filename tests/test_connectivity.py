@@ -1,5 +1,4 @@
 import klayout.db as db
-import pytest
 
 from novwind import kit
 from novwind.checks import connectivity

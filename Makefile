@@ -2,8 +2,9 @@ PYTHON ?= python3
 SOURCES := $(shell find novwind -name '*.py') pyproject.toml
 LAYOUTS = build/gds/fst.gds build/gds/fst_crossing_2.gds build/gds/fst_crossing_4.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+FST_CHECKS = connectivity symmetry direction rules
 
-.PHONY: all deps test pytest lvs-kit signoff clean
+.PHONY: all deps test pytest checks lvs-kit signoff clean
 
 all: $(LAYOUTS)
 
@@ -22,10 +23,14 @@ build/gds/fst_crossing_%.gds: designs/fst.toml $(SOURCES) build/deps.stamp
 	$(PYTHON) -m novwind.blocks.fst designs/fst.toml $@ --crossing $*
 
 test: all
-	$(MAKE) --no-print-directory -k pytest lvs-kit signoff
+	$(MAKE) --no-print-directory -k pytest checks lvs-kit signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q
+
+checks: build/gds/fst.gds
+	status=0; for check in $(FST_CHECKS); do \
+	    echo "$$check on fst:"; $(PYTHON) -m novwind.checks.$$check build/gds/fst.gds || status=1; echo; done; exit $$status
 
 lvs-kit: build/gds/fst.gds
 	$(PYTHON) -m novwind.checks.kit_lvs build/gds/fst.gds cells/fst.cdl build/lvs/fst

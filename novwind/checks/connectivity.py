@@ -41,7 +41,17 @@ def _read(path):
     return layout, tops[0]
 
 
-def extract(path):
+@dataclass
+class Extraction:
+    layout: db.Layout
+    top: db.Cell
+    netlist: db.LayoutToNetlist
+    metals: dict
+    cuts: dict
+    labels: list
+
+
+def extract_nets(path):
     layout, top = _read(path)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
@@ -49,38 +59,42 @@ def extract(path):
     for metal in kit.METALS:
         metals[metal] = l2n.make_layer(layout.layer(*kit.layer(metal)), metal)
         l2n.connect(metals[metal])
+    cuts = {}
     for lower, via in zip(kit.METALS, kit.VIAS):
         upper = kit.METALS[kit.METALS.index(lower) + 1]
-        cut = l2n.make_layer(layout.layer(*kit.layer(via)), via)
-        l2n.connect(metals[lower], cut)
-        l2n.connect(cut, metals[upper])
+        cuts[via] = l2n.make_layer(layout.layer(*kit.layer(via)), via)
+        l2n.connect(metals[lower], cuts[via])
+        l2n.connect(cuts[via], metals[upper])
     l2n.extract_netlist()
-
-    circuit = l2n.netlist().circuit_by_name(top.name)
-    nets = {}
-    for net in circuit.each_net():
-        nets[net.cluster_id] = set()
 
     # labels are probed on their own metal, from the top cell only
     text_layers = {kit.layer(metal, "text"): metal for metal in kit.METALS}
-    placed = []
-    problems = []
+    labels = []
     for layer_index in layout.layer_indexes():
         info = layout.get_info(layer_index)
         metal = text_layers.get((info.layer, info.datatype))
         if metal is None:
             continue
         for shape in top.shapes(layer_index).each():
-            if not shape.is_text():
-                continue
-            text = shape.text
-            point = db.DPoint(text.x * layout.dbu, text.y * layout.dbu)
-            net = l2n.probe_net(metals[metal], point)
-            if net is None:
-                problems.append(f"label {text.string} at ({point.x:g}, {point.y:g}) um touches no {metal}")
-                continue
-            nets.setdefault(net.cluster_id, set()).add(text.string)
-            placed.append(text.string)
+            if shape.is_text():
+                text = shape.text
+                point = db.DPoint(text.x * layout.dbu, text.y * layout.dbu)
+                labels.append((text.string, metal, point, l2n.probe_net(metals[metal], point)))
+    return Extraction(layout, top, l2n, metals, cuts, labels)
+
+
+def extract(path):
+    extraction = extract_nets(path)
+    circuit = extraction.netlist.netlist().circuit_by_name(extraction.top.name)
+    nets = {net.cluster_id: set() for net in circuit.each_net()}
+    placed = []
+    problems = []
+    for name, metal, point, net in extraction.labels:
+        if net is None:
+            problems.append(f"label {name} at ({point.x:g}, {point.y:g}) um touches no {metal}")
+            continue
+        nets.setdefault(net.cluster_id, set()).add(name)
+        placed.append(name)
     return nets, placed, problems
 
 

@@ -1,0 +1,72 @@
+import dataclasses
+import math
+
+import pytest
+
+from novwind.blocks import fst
+from novwind.checks import coils
+
+
+def _octagon_perimeter(apothem):
+    return 16 * apothem * math.tan(math.pi / 8)
+
+
+def test_centrelines_run_from_first_to_second_port(fst_gds):
+    recovery = coils.recover(fst_gds)
+    assert not recovery.problems
+    assert recovery.centre == (0.0, 0.0)
+    for coil in recovery.coils:
+        for end, port in ((coil.path[0], coil.first), (coil.path[-1], coil.second)):
+            metal, (x, y) = recovery.labels[port]
+            assert end == (metal, pytest.approx(x, abs=1e-3), pytest.approx(y, abs=1e-3))
+
+
+def test_centreline_length_against_the_drawn_octagons(fst_gds, design):
+    # hand sum: one centre octagon per turn, plus the P1 lead and the underpass to P3; the
+    # steps add what the gaps beside them take away, and the lane jogs add 0.8 um a crossing
+    recovery = coils.recover(fst_gds)
+    pitch = design.width_um + design.space_um
+    apothems = [design.inner_diameter_um / 2 + design.width_um / 2 + index * pitch for index in range(design.turns)]
+    lead = recovery.labels["P1"][1][1] - apothems[-1]
+    underpass = recovery.labels["P3"][1][1] - apothems[0]
+    hand = sum(_octagon_perimeter(apothem) for apothem in apothems) + lead + underpass
+    for coil in recovery.coils:
+        assert sum(coil.lengths().values()) == pytest.approx(hand, rel=0.01)
+
+
+def test_via_counts_hops_and_layers(fst_gds, design):
+    recovery = coils.recover(fst_gds)
+    for coil in recovery.coils:
+        assert coil.vias == {"TopVia1": 48, "TopVia2": 32}
+        assert set(coil.polygons) == {"Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"}
+        # two hops at each of the two crossings of every turn, one at each end of the underpass
+        assert len(coil.hops()) == 4 * design.turns + 2
+        for lower, upper, _, _ in coil.hops():
+            assert abs(coils.kit.METALS.index(lower) - coils.kit.METALS.index(upper)) == 1
+
+
+def test_second_coil_starts_at_its_own_port(fst_gds):
+    one, two = coils.recover(fst_gds).coils
+    assert (one.first, two.first) == ("P1", "P2")
+    assert [(layer, -x, -y) for layer, x, y in one.path] == \
+        [(layer, pytest.approx(x, abs=1e-3), pytest.approx(y, abs=1e-3)) for layer, x, y in two.path]
+
+
+@pytest.mark.parametrize("turns,inner,lower,stack", [(3, 70.0, "Metal5", 2), (5, 110.0, "Metal4", 3), (6, 130.0, "Metal3", 4)])
+def test_variants_recover_every_crossing(design, tmp_path, turns, inner, lower, stack):
+    parameters = dataclasses.replace(design, turns=turns, inner_diameter_um=inner, lower_metal=lower)
+    path = tmp_path / "variant.gds"
+    fst.write_gds(fst.build(parameters), path)
+    recovery = coils.recover(path)
+    assert not recovery.problems
+    for coil in recovery.coils:
+        assert len(coil.hops()) == 2 * stack * turns + 2
+
+
+def test_garbled_and_missing_layouts_raise(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
+    with pytest.raises(coils.RecoveryError, match="cannot read"):
+        coils.recover(garbled)
+    with pytest.raises(coils.RecoveryError, match="no layout"):
+        coils.recover(tmp_path / "absent.gds")

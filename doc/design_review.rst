@@ -2,13 +2,13 @@ Design review
 =============
 
 The plan of novwind was reviewed once before any design work, for ordinary operation, for
-limits and errors, and for budgets. A second review of the plan followed later. This table
-keeps every finding of both, with the case that fails, how serious it is, what was done about
+limits and errors, and for budgets. A second review of the plan followed later, and a third
+worked the drawn transformer through the changed plan. This table keeps every finding of all three, with the case that fails, how serious it is, what was done about
 it and the test or run that now covers it. Where the part a finding concerns is not drawn or
 written yet, the row says so and the part stands on ``signoff/pending``.
 
-Only fst (the transformer) is built so far. esd_pad, cal_mux, the fst model, the rf bench, the
-least-area search and the views are not.
+Only fst (the transformer) and its geometry checks are built so far. esd_pad, cal_mux, the fst
+model, the rf bench, the least-area search and the views are not.
 
 First review
 ------------
@@ -33,7 +33,12 @@ First review
      - ``test_crossing_cell_alone_is_drc_clean_and_connected`` (the cell alone at 2 and 4
        tracks, kit DRC and connectivity), ``test_transformer_nets_at_two_and_four_turns``,
        faults ``crossing_via_deleted`` and ``coils_shorted`` in ``signoff run
-       signoff/fst.toml``.
+       signoff/fst.toml``. The symmetry check compares each coil's own net with the other's
+       turned 180 degrees, layer by layer (``test_built_transformer_is_symmetrical``, the
+       edited copies of ``tests/cases/fst_layout_edits.toml``, fault ``underpass_thinner``),
+       and the direction check walks both coils (``test_built_transformer_runs_one_way``,
+       fault ``reverse_quadrant``). Both pass on drawn variants at 3, 5 and 6 turns on Metal5,
+       Metal4 and Metal3.
    * - O2
      - Wheeler's formula sees only n, OD and ID, which both coils share, so a coil 2 with a
        lead 2 % of L longer still shows no L mismatch.
@@ -86,22 +91,24 @@ First review
      - high
      - 45-degree edges come from offset lines snapped outward on the 5 nm grid, and via
        stacks sit on axis-aligned sides only. The search, its margin and its re-check of the
-       drawn point are not built yet.
+       drawn point are not built yet. The re-check will read each coil's centreline from the
+       drawing through ``novwind.checks.coils``, which recovers every crossing of drawn
+       variants from 3 to 6 turns.
      - ``test_45_degree_width_and_space_hold_the_rule_at_several_radii``,
        ``test_per_segment_rounding_would_break_the_rule``,
-       ``test_via_stacks_sit_on_axis_aligned_sides_only``. The search waits
-       (``missing:fst:search``).
+       ``test_via_stacks_sit_on_axis_aligned_sides_only``,
+       ``test_variants_recover_every_crossing``. The search waits (``missing:fst:search``).
    * - L5
      - The rule source lacked TM2.bR, so a coil of 6 um lines at 2 um over 60 um runs would
        pass the generator and fail the kit's DRC.
      - medium
      - Rules are read from the DRC deck's own JSON. The design keeps W under 5 um on every
-       side (4.992 um on 45-degree sides) with S of 3 um, and an own klayout.db measurement
-       checks TM2.bR on the drawn coil.
-     - ``test_wide_topmetal2_rule_comes_from_the_deck_json``,
-       ``test_drawn_topmetal2_keeps_the_wide_line_space``,
-       ``test_wide_line_measurement_just_inside_and_just_past_the_rule``, kit DRC in
-       ``signoff run signoff/fst.toml``.
+       side (4.992 um on 45-degree sides) with S of 3 um. The own rule script
+       (``novwind.checks.rules``) measures TM2.bR and the Metal1 to Metal5 wide-line spaces
+       (M1.e, M1.f, Mn.e, Mn.f) on the drawn GDS in ``make test``.
+     - ``test_wide_topmetal2_rule_comes_from_the_deck_json``, ``tests/test_rules.py`` (cases
+       just inside and just past each rule's width, run and space, both orders of the two
+       lines), ``make checks``, kit DRC in ``signoff run signoff/fst.toml``.
    * - B1
      - L read from Y11 of the transformer two-port is that of a shorted secondary and reads
        a third of the true L.
@@ -146,9 +153,11 @@ Second review
      - high
      - The lower metal was moved to Metal5, which the same Neumann sum puts at k = 0.725 at
        the thick corner for the tracks that ``designs/fst.toml`` draws. The margin over 0.7
-       is small and does not yet include the crossings and leads as drawn. The model, the rf bench and the
-       search will take K from the Neumann M over sqrt(L1 L2) at each stack corner, never
-       from the formula. They are not built yet.
+       is small and does not yet include the crossings and leads as drawn (the third review
+       found that they take it under 0.7, finding R1). The model, the rf bench and the search
+       will take K from the Neumann M over sqrt(L1 L2) at each stack corner, never from the
+       formula, summed over the centrelines and via hops that ``novwind.checks.coils``
+       recovers from the GDS. They are not built yet.
      - The run of ``studies/coupling_neumann.py`` recorded in
        ``studies/coupling_neumann.txt``. ``fst:spec:coupling`` and
        ``missing:fst:model/k_from_neumann`` on the pending list.
@@ -157,3 +166,65 @@ Neither figure above comes from the drawn GDS yet. Both come from ideal centre l
 planned geometry at each stack corner, with the loop columns of the same study (coaxial
 circles, Maxwell's formula) as the second calculation. At the points quoted they agree within
 0.011 in k.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The Neumann sum over the drawn coil with its lanes, leads and underpass gives k 0.717
+       at the thick corner, and 0.695 once the eight crossing via stacks per coil are summed
+       as vertical segments. Five turns do not fit while every step sits on the north side.
+     - high
+     - Not built yet. The model and the search will sum the via stacks, and the generator
+       will spread the steps over the coil's TopMetal2 half. The coil recovery already gives
+       each via stack as a vertical hop at the centroid of its vias.
+     - Not covered yet. ``fst:spec:coupling`` stays on the pending list with this analysis as
+       its first attempt. The model issue sums the stacks, and the redesign issue meets the
+       0.72 margin.
+   * - R2
+     - With K on the first ladder branch only, the second branch's 6.4 % of L_DC is
+       uncoupled and rf.k reads 0.679 where the Neumann K is 0.725.
+     - medium
+     - Not built yet. Every ladder inductor will be coupled with the same K, and the lead term
+       will be part of the coupled inductance.
+     - Not covered yet. The model issue adds the test that holds rf.k without capacitors to
+       the Neumann K within 0.002 (``missing:fst:model``).
+   * - R3
+     - signoff refuses a configuration whose ``extracted`` key points at the model ("Lp is no
+       kit device, resistor or capacitor"), and that route would make the capacitance second
+       opinion read the model back.
+     - medium
+     - ``signoff/fst.toml`` holds no ``extracted`` key, so Magic's netlist stays the pex
+       netlist.
+     - ``signoff run signoff/fst.toml`` (pex passes on Magic's netlist). The comparison of
+       the model's C with Magic's waits for the rf bench (``missing:fst:bench/rf``).
+   * - R4
+     - With Metal5 as the lower metal, a thinner underpass must go to Metal4 or lower, and
+       coil 2's inner via stack left in place lands on coil 1's Metal5, so the fault copy
+       shorts the coils and is caught by the connectivity check for the wrong reason.
+     - medium
+     - The patch ``tests/faults/underpass_thinner.patch`` puts coil 2's inner Metal4 to
+       TopMetal2 stack on a TopMetal2 tab inside the innermost track, clear of coil 1's
+       Metal5, and changes coil 2 alone.
+     - ``tests/test_faults.py`` (the copy has exactly two nets, coil 1 is unchanged, the kit
+       DRC is clean), fault ``underpass_thinner`` in ``signoff run signoff/fst.toml``, caught
+       by the symmetry check. Its rdc_mismatch entry waits for the rf bench.
+   * - R5
+     - The plan said that the closed form overstates k by 0.10 to 0.13 on Metal5, where the
+       study shows 0.054, 0.075 and 0.101 at the thin, nominal and thick corners, and it
+       blamed Magic's bare resistors for signoff's LVS refusal, which comes from the
+       schematic itself.
+     - low
+     - The README and the ``fst:lvs:fst`` row state what was computed and seen: 0.10 to 0.13
+       at the thick corner across Metal3 to Metal5, and the refusal of the schematic before
+       any extraction is compared.
+     - The README's fst and Checks sections, ``signoff/pending``.

@@ -57,3 +57,33 @@ def bridge_east_crossing(layout, top):
     east = max((polygon.bbox() for polygon in region.each() if abs(polygon.bbox().center().y) < 1000),
                key=lambda box: box.center().x)
     top.shapes(layout.layer(*kit.layer("TopMetal2"))).insert(db.Box(east.left - 4000, -500, east.right, 500))
+
+
+def patched_layout(patch, tmp_path):
+    # the library and the design are copied, so the patch never touches the checkout
+    import os
+    import shutil
+    import subprocess
+
+    patch = Path(patch) if Path(patch).is_absolute() else ROOT / patch
+    if not patch.is_file():
+        pytest.fail(f"no patch at {patch}")
+    if shutil.which("patch") is None:
+        pytest.fail("the patch tool is not on the path")
+    copy = Path(tmp_path) / "project"
+    for folder in ("novwind", "designs"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+
+    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch",
+                              "--reject-file=-", "--input", str(patch)], cwd=copy, capture_output=True, text=True)
+    if applied.returncode:
+        pytest.fail(f"{patch.name} does not apply (exit {applied.returncode}):\n{applied.stdout}{applied.stderr}")
+
+    gds = copy / "build" / "gds" / "fst.gds"
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    built = subprocess.run(["python3", "-m", "novwind.blocks.fst", "designs/fst.toml", str(gds)], cwd=copy,
+                           env=environment, capture_output=True, text=True, timeout=600)
+    if built.returncode or not gds.is_file():
+        pytest.fail(f"the copy patched with {patch.name} does not build (exit {built.returncode}):\n"
+                    f"{built.stdout[-2000:]}{built.stderr[-2000:]}")
+    return gds

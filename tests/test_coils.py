@@ -1,8 +1,10 @@
 import dataclasses
 import math
 
+import klayout.db as db
 import pytest
 
+from novwind import kit
 from novwind.blocks import fst
 from novwind.checks import coils
 
@@ -42,7 +44,7 @@ def test_via_counts_hops_and_layers(fst_gds, design):
         # two hops at each of the two crossings of every turn, one at each end of the underpass
         assert len(coil.hops()) == 4 * design.turns + 2
         for lower, upper, _, _ in coil.hops():
-            assert abs(coils.kit.METALS.index(lower) - coils.kit.METALS.index(upper)) == 1
+            assert abs(kit.METALS.index(lower) - kit.METALS.index(upper)) == 1
 
 
 def test_second_coil_starts_at_its_own_port(fst_gds):
@@ -70,3 +72,26 @@ def test_garbled_and_missing_layouts_raise(tmp_path):
         coils.recover(garbled)
     with pytest.raises(coils.RecoveryError, match="no layout"):
         coils.recover(tmp_path / "absent.gds")
+
+
+def _step_with_link(path, link_nm):
+    # two 4.99 um strips joined by a link shorter than half their width
+    layout = db.Layout()
+    top = layout.create_cell("link")
+    metal = layout.layer(*kit.layer("TopMetal2"))
+    text = layout.layer(*kit.layer("TopMetal2", "text"))
+    top.shapes(metal).insert(db.Box(0, 0, 40000, 4990))
+    top.shapes(metal).insert(db.Box(35010, 4990, 40000, 4990 + link_nm))
+    top.shapes(metal).insert(db.Box(35010, 4990 + link_nm, 75000, 9980 + link_nm))
+    top.shapes(text).insert(db.Text("P1", db.Trans(db.Point(2000, 2495))))
+    top.shapes(text).insert(db.Text("P3", db.Trans(db.Point(73000, 7485 + link_nm))))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("link_nm", [1000, 2000, 3010])
+def test_link_shorter_than_half_the_width_is_still_walked(tmp_path, link_nm):
+    recovery = coils.recover(_step_with_link(tmp_path / "link.gds", link_nm), coils=(("P1", "P3"),))
+    assert not recovery.problems
+    hand = (37.505 - 2.0) + (4.99 + link_nm / 1000) + (73.0 - 37.505)
+    assert sum(recovery.coils[0].lengths().values()) == pytest.approx(hand, rel=0.05)

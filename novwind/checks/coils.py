@@ -128,7 +128,7 @@ def _inside(polygons, point):
     return None
 
 
-def _pieces(layer, region, polygons):
+def _pieces(layer, region, polygons, short_links=False):
     # each pair of facing parallel sides of a trace gives the midline between them
     pieces = []
     pairs = region.width_check(WIDEST_TRACE_NM, False, db.Metrics.Projection, None, None, None)
@@ -139,8 +139,9 @@ def _pieces(layer, region, polygons):
             continue
         width = pair.distance()
         run = 0.5 * (first.length() + second.length())
-        # a pair across a trace's length (its two ends) is no midline
-        if 2 * run < width:
+        # a pair across a trace's length (its two ends) is no midline, unless a link shorter
+        # than half its width is the only way through
+        if 2 * run < width and not short_links:
             continue
         start = (0.5 * (first.p1.x + second.p2.x), 0.5 * (first.p1.y + second.p2.y))
         end = (0.5 * (first.p2.x + second.p1.x), 0.5 * (first.p2.y + second.p1.y))
@@ -260,12 +261,19 @@ def _gather(extraction, net, first, second):
 
 
 def _centreline(coil, label_points):
+    try:
+        return _walk(coil, label_points, False)
+    except RecoveryError:
+        return _walk(coil, label_points, True)
+
+
+def _walk(coil, label_points, short_links):
     metals = [metal for metal in kit.METALS if metal in coil.polygons]
     outlines = {metal: _polygons(coil.polygons[metal]) for metal in metals}
     pieces = {}
     graph = _Graph()
     for metal in metals:
-        pieces[metal] = _pieces(metal, coil.polygons[metal], outlines[metal])
+        pieces[metal] = _pieces(metal, coil.polygons[metal], outlines[metal], short_links)
         _join_pieces(graph, pieces[metal], outlines[metal])
 
     for lower, via in zip(kit.METALS, kit.VIAS):

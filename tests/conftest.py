@@ -21,6 +21,13 @@ def fst_gds(tmp_path_factory, design):
     return path
 
 
+@pytest.fixture
+def garbled_gds(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
+    return path
+
+
 def read_layout(path):
     layout = db.Layout()
     layout.read(str(path))

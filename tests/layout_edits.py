@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from novwind import kit
-from novwind.checks.connectivity import extract_nets
+from novwind.checks import connectivity
 
 CASES = Path(__file__).resolve().parent / "cases" / "fst_layout_edits.toml"
 
@@ -92,7 +92,7 @@ def apply(layout, top, edits, source):
 
 def _keep_net(layout, top, name, source):
     # everything off the labelled net goes, and so do labels on other nets
-    extraction = extract_nets(source)
+    extraction = connectivity.extract_nets(source)
     net = next(net for label, _, _, net in extraction.labels if label == name)
     kept_labels = {label for label, _, _, other in extraction.labels if other and other.cluster_id == net.cluster_id}
     for layer_name in kit.METALS + kit.VIAS:
@@ -114,3 +114,12 @@ def edited_copy(gds, edits, path):
     apply(layout, top, edits, gds)
     layout.write(str(path))
     return path
+
+
+def assert_case_fails(check, gds, folder, case):
+    path = edited_copy(gds, case["edits"], folder / "edited.gds")
+    assert connectivity.check(path).passed is case["connected"]
+    report = check(path)
+    assert not report.passed
+    for words in case["says"]:
+        assert any(words in problem for problem in report.problems), (words, report.problems)

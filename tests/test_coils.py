@@ -65,11 +65,9 @@ def test_variants_recover_every_crossing(design, tmp_path, turns, inner, lower, 
         assert len(coil.hops()) == 2 * stack * turns + 2
 
 
-def test_garbled_and_missing_layouts_raise(tmp_path):
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
+def test_garbled_and_missing_layouts_raise(tmp_path, garbled_gds):
     with pytest.raises(coils.RecoveryError, match="cannot read"):
-        coils.recover(garbled)
+        coils.recover(garbled_gds)
     with pytest.raises(coils.RecoveryError, match="no layout"):
         coils.recover(tmp_path / "absent.gds")
 

@@ -68,10 +68,8 @@ def test_floating_island_is_an_extra_net(fst_gds, tmp_path):
     assert "3 nets, expected exactly 2" in report.problems
 
 
-def test_garbled_and_missing_layouts_fail(tmp_path):
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
-    report = connectivity.check(garbled)
+def test_garbled_and_missing_layouts_fail(tmp_path, garbled_gds):
+    report = connectivity.check(garbled_gds)
     assert not report.passed and "cannot read" in report.problems[0]
     report = connectivity.check(tmp_path / "absent.gds")
     assert not report.passed and "no layout" in report.problems[0]

@@ -4,8 +4,8 @@ import math
 import pytest
 
 from novwind.blocks import fst
-from novwind.checks import connectivity, direction
-from tests.layout_edits import cases, edited_copy
+from novwind.checks import direction
+from tests.layout_edits import assert_case_fails, cases
 
 
 def test_built_transformer_runs_one_way(fst_gds):
@@ -18,12 +18,7 @@ def test_built_transformer_runs_one_way(fst_gds):
 
 @pytest.mark.parametrize("case", cases("direction"), ids=lambda case: case["name"])
 def test_edited_copy_fails(fst_gds, tmp_path, case):
-    path = edited_copy(fst_gds, case["edits"], tmp_path / "edited.gds")
-    assert connectivity.check(path).passed is case["connected"]
-    report = direction.check(path)
-    assert not report.passed
-    for words in case["says"]:
-        assert any(words in problem for problem in report.problems), (words, report.problems)
+    assert_case_fails(direction.check, fst_gds, tmp_path, case)
 
 
 def _segment(angle_degrees, tilt_degrees, radius=50.0, length=4.0):
@@ -78,10 +73,8 @@ def test_coil_with_only_radial_segments_fails():
     assert report.problems == ["coil P1-P3: no segment turns about the centre"]
 
 
-def test_missing_and_garbled_layouts_fail(tmp_path):
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
-    assert "cannot read" in direction.check(garbled).problems[0]
+def test_missing_and_garbled_layouts_fail(tmp_path, garbled_gds):
+    assert "cannot read" in direction.check(garbled_gds).problems[0]
     assert "no layout" in direction.check(tmp_path / "absent.gds").problems[0]
 
 

@@ -4,8 +4,8 @@ import klayout.db as db
 import pytest
 
 from novwind.blocks import fst
-from novwind.checks import coils, connectivity, symmetry
-from tests.layout_edits import cases, edited_copy
+from novwind.checks import coils, symmetry
+from tests.layout_edits import assert_case_fails, cases
 
 
 def test_built_transformer_is_symmetrical(fst_gds):
@@ -21,12 +21,7 @@ def test_built_transformer_is_symmetrical(fst_gds):
 
 @pytest.mark.parametrize("case", cases("symmetry"), ids=lambda case: case["name"])
 def test_edited_copy_fails_naming_the_layer(fst_gds, tmp_path, case):
-    path = edited_copy(fst_gds, case["edits"], tmp_path / "edited.gds")
-    assert connectivity.check(path).passed is case["connected"]
-    report = symmetry.check(path)
-    assert not report.passed
-    for words in case["says"]:
-        assert any(words in problem for problem in report.problems), (words, report.problems)
+    assert_case_fails(symmetry.check, fst_gds, tmp_path, case)
 
 
 def _coil(name, points, vias=None):
@@ -69,10 +64,8 @@ def test_unequal_via_counts_fail_in_both_orders(one, two):
     assert report.problems == [f"TopVia2: via count differs (coil P1-P3 {one}, coil P2-P4 {two})"]
 
 
-def test_missing_and_garbled_layouts_fail(tmp_path):
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
-    assert "cannot read" in symmetry.check(garbled).problems[0]
+def test_missing_and_garbled_layouts_fail(tmp_path, garbled_gds):
+    assert "cannot read" in symmetry.check(garbled_gds).problems[0]
     assert "no layout" in symmetry.check(tmp_path / "absent.gds").problems[0]
 
 

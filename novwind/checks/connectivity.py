@@ -26,7 +26,7 @@ class Report:
         return result
 
 
-def _read(path):
+def read_layout(path):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no layout at {path}")
@@ -52,7 +52,7 @@ class Extraction:
 
 
 def extract_nets(path):
-    layout, top = _read(path)
+    layout, top = read_layout(path)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     metals = {}

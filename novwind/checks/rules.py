@@ -1,11 +1,10 @@
-import argparse
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
 from novwind import kit
+from novwind.checks import connectivity, run_command
 
 # rule name, layer, key of the rule in the kit's rule file
 WIDE_LINE_RULES = (
@@ -92,20 +91,10 @@ def topmetal2_wide_space(layout, cell):
 
 
 def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no layout at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ValueError(f"cannot read {path} as a layout: {error}") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ValueError(f"{path} has {len(tops)} top cells, expected one")
+    layout, top = connectivity.read_layout(path)
     if abs(layout.dbu - 0.001) > 1e-12:
         raise ValueError(f"{path} has a database unit of {layout.dbu:g} um, expected 0.001")
-    return layout, tops[0]
+    return layout, top
 
 
 def _first(pairs):
@@ -148,12 +137,7 @@ def check(path, kit_name=kit.KIT_NAME):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="novwind-rules", description="wide-line space rules of the kit, measured on a layout")
-    parser.add_argument("gds")
-    arguments = parser.parse_args(argv)
-    report = check(arguments.gds)
-    print("\n".join(report.lines()))
-    return 0 if report.passed else 1
+    return run_command(check, "novwind-rules", "wide-line space rules of the kit, measured on a layout", argv)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
-import argparse
 import sys
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
 from novwind import kit
-from novwind.checks import coils
+from novwind.checks import coils, run_command
 
 # centrelines of mirrored coils agree to rounding; a grid step is a real difference
 LENGTH_TOLERANCE_UM = 0.005
@@ -98,13 +97,7 @@ def check(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="novwind-symmetry",
-                                     description="each coil of a transformer against the other turned 180 degrees")
-    parser.add_argument("gds")
-    arguments = parser.parse_args(argv)
-    report = check(arguments.gds)
-    print("\n".join(report.lines()))
-    return 0 if report.passed else 1
+    return run_command(check, "novwind-symmetry", "each coil of a transformer against the other turned 180 degrees", argv)
 
 
 if __name__ == "__main__":

@@ -21,6 +21,26 @@ def fst_gds(tmp_path_factory, design):
     return path
 
 
+VARIANTS = [(2, 60.0, "Metal4"), (3, 70.0, "Metal5"), (5, 110.0, "Metal4"), (6, 130.0, "Metal3"), (7, 150.0, "Metal5")]
+
+
+@pytest.fixture(scope="session")
+def fst_variant(tmp_path_factory, design):
+    # other turn counts and lower metals, each built once
+    import dataclasses
+
+    built = {}
+
+    def variant(turns, inner_diameter_um, lower_metal):
+        key = (turns, inner_diameter_um, lower_metal)
+        if key not in built:
+            parameters = dataclasses.replace(design, turns=turns, inner_diameter_um=inner_diameter_um, lower_metal=lower_metal)
+            built[key] = tmp_path_factory.mktemp("variant") / "fst.gds"
+            fst.write_gds(fst.build(parameters), built[key])
+        return built[key]
+    return variant
+
+
 @pytest.fixture
 def garbled_gds(tmp_path):
     path = tmp_path / "garbled.gds"

@@ -1,12 +1,11 @@
-import dataclasses
 import math
 
 import klayout.db as db
 import pytest
 
 from novwind import kit
-from novwind.blocks import fst
 from novwind.checks import coils
+from tests.conftest import VARIANTS
 
 
 def _octagon_perimeter(apothem):
@@ -54,11 +53,11 @@ def test_second_coil_starts_at_its_own_port(fst_gds):
         [(layer, pytest.approx(x, abs=1e-3), pytest.approx(y, abs=1e-3)) for layer, x, y in two.path]
 
 
-@pytest.mark.parametrize("turns,inner,lower,stack", [(3, 70.0, "Metal5", 2), (5, 110.0, "Metal4", 3), (6, 130.0, "Metal3", 4)])
-def test_variants_recover_every_crossing(design, tmp_path, turns, inner, lower, stack):
-    parameters = dataclasses.replace(design, turns=turns, inner_diameter_um=inner, lower_metal=lower)
-    path = tmp_path / "variant.gds"
-    fst.write_gds(fst.build(parameters), path)
+@pytest.mark.parametrize("turns,inner,lower", VARIANTS)
+def test_variants_recover_every_crossing(fst_variant, turns, inner, lower):
+    # the stack from the lower metal to TopMetal2 has one hop per metal above the lower one
+    stack = len(kit.metals_between(lower, "TopMetal2")) - 1
+    path = fst_variant(turns, inner, lower)
     recovery = coils.recover(path)
     assert not recovery.problems
     for coil in recovery.coils:

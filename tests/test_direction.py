@@ -1,10 +1,9 @@
-import dataclasses
 import math
 
 import pytest
 
-from novwind.blocks import fst
 from novwind.checks import direction
+from tests.conftest import VARIANTS
 from tests.layout_edits import assert_case_fails, cases
 
 
@@ -86,10 +85,8 @@ def test_command_line_prints_the_table_and_exit_codes(fst_gds, tmp_path, capsys)
     assert direction.main([str(tmp_path / "absent.gds")]) == 1
 
 
-@pytest.mark.parametrize("turns,inner,lower", [(3, 70.0, "Metal5"), (5, 110.0, "Metal4"), (6, 130.0, "Metal3")])
-def test_other_turn_counts_and_lower_metals_run_one_way(design, tmp_path, turns, inner, lower):
-    parameters = dataclasses.replace(design, turns=turns, inner_diameter_um=inner, lower_metal=lower)
-    path = tmp_path / "variant.gds"
-    fst.write_gds(fst.build(parameters), path)
+@pytest.mark.parametrize("turns,inner,lower", VARIANTS)
+def test_other_turn_counts_and_lower_metals_run_one_way(fst_variant, turns, inner, lower):
+    path = fst_variant(turns, inner, lower)
     report = direction.check(path)
     assert report.passed, report.lines()

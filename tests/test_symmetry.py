@@ -1,10 +1,9 @@
-import dataclasses
 
 import klayout.db as db
 import pytest
 
-from novwind.blocks import fst
 from novwind.checks import coils, symmetry
+from tests.conftest import VARIANTS
 from tests.layout_edits import assert_case_fails, cases
 
 
@@ -78,11 +77,9 @@ def test_command_line_prints_the_table_and_exit_codes(fst_gds, tmp_path, capsys)
     assert capsys.readouterr().out.splitlines()[-1] == "symmetry: FAIL (1 problems)"
 
 
-@pytest.mark.parametrize("turns,inner,lower", [(3, 70.0, "Metal5"), (5, 110.0, "Metal4"), (6, 130.0, "Metal3")])
-def test_other_turn_counts_and_lower_metals_are_symmetrical(design, tmp_path, turns, inner, lower):
-    parameters = dataclasses.replace(design, turns=turns, inner_diameter_um=inner, lower_metal=lower)
-    path = tmp_path / "variant.gds"
-    fst.write_gds(fst.build(parameters), path)
+@pytest.mark.parametrize("turns,inner,lower", VARIANTS)
+def test_other_turn_counts_and_lower_metals_are_symmetrical(fst_variant, turns, inner, lower):
+    path = fst_variant(turns, inner, lower)
     report = symmetry.check(path)
     assert report.passed, report.lines()
     assert {layer for layer, *_ in report.rows} >= {lower, "TopMetal1", "TopMetal2"}

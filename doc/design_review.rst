@@ -37,8 +37,8 @@ First review
        turned 180 degrees, layer by layer (``test_built_transformer_is_symmetrical``, the
        edited copies of ``tests/cases/fst_layout_edits.toml``, fault ``underpass_thinner``),
        and the direction check walks both coils (``test_built_transformer_runs_one_way``,
-       fault ``reverse_quadrant``). Both pass on drawn variants at 3, 5 and 6 turns on Metal5,
-       Metal4 and Metal3.
+       fault ``reverse_quadrant``). Both pass on drawn variants at 2, 3, 5, 6 and 7 turns on
+       Metal5, Metal4 and Metal3.
    * - O2
      - Wheeler's formula sees only n, OD and ID, which both coils share, so a coil 2 with a
        lead 2 % of L longer still shows no L mismatch.
@@ -93,7 +93,7 @@ First review
        stacks sit on axis-aligned sides only. The search, its margin and its re-check of the
        drawn point are not built yet. The re-check will read each coil's centreline from the
        drawing through ``novwind.checks.coils``, which recovers every crossing of drawn
-       variants from 3 to 6 turns.
+       variants from 2 to 7 turns.
      - ``test_45_degree_width_and_space_hold_the_rule_at_several_radii``,
        ``test_per_segment_rounding_would_break_the_rule``,
        ``test_via_stacks_sit_on_axis_aligned_sides_only``,

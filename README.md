@@ -97,7 +97,9 @@ P2), keeps its polygons per layer and its via count per via layer, and recovers 
 from those polygons. Each pair of facing parallel sides of a trace gives the midline between
 them. Midlines are joined at their bends, jogs and tees, each via stack becomes a vertical hop at
 the centroid of its vias, and the shortest walk through the result runs from the coil's first
-port (P1 or P2) to its second (P3 or P4). The generator's own segment list is never read.
+port (P1 or P2) to its second (P3 or P4). Where a link is shorter than half its width, its sides
+pair with nothing, so the walk is tried once more with every pair of facing sides, which cuts
+the corners of such a link. The generator's own segment list is never read.
 
 | check | what it reads | fails when |
 |---|---|---|

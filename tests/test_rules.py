@@ -113,10 +113,8 @@ def test_top_cell_count_and_database_unit_are_checked(tmp_path):
     assert not report.passed and "database unit" in report.problems[0]
 
 
-def test_garbled_truncated_and_missing_layouts_fail(fst_gds, tmp_path):
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
-    report = rules.check(garbled)
+def test_garbled_truncated_and_missing_layouts_fail(fst_gds, tmp_path, garbled_gds):
+    report = rules.check(garbled_gds)
     assert not report.passed and "cannot read" in report.problems[0]
     truncated = tmp_path / "truncated.gds"
     truncated.write_bytes(fst_gds.read_bytes()[:5000])

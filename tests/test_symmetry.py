@@ -33,7 +33,7 @@ def _recovery(length_one, length_two, vias_one=None, vias_two=None):
     two = _coil("P2-P4", [(0.0, -10.0), (length_two, -10.0)], vias_two)
     labels = {"P1": ("TopMetal2", (0.0, 10.0)), "P3": ("TopMetal2", (-5.0, 10.0)),
               "P2": ("TopMetal2", (0.0, -10.0)), "P4": ("TopMetal2", (5.0, -10.0))}
-    return coils.Recovery((0.0, 0.0), db.Box(-20000, -20000, 20000, 20000), [one, two], labels)
+    return coils.Recovery(db.Box(-20000, -20000, 20000, 20000), [one, two], labels)
 
 
 def _with_metal(recovery):

@@ -52,11 +52,14 @@ class Coil:
 
 @dataclass
 class Recovery:
-    centre: tuple
     box: db.Box
     coils: list
     labels: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
+
+    @property
+    def centre(self):
+        return (0.5 * (self.box.left + self.box.right) / 1000, 0.5 * (self.box.bottom + self.box.top) / 1000)
 
 
 @dataclass
@@ -73,8 +76,7 @@ class _Piece:
 
     def project(self, point):
         dx, dy = self.end[0] - self.start[0], self.end[1] - self.start[1]
-        t = ((point[0] - self.start[0]) * dx + (point[1] - self.start[1]) * dy) / (dx * dx + dy * dy)
-        return t
+        return ((point[0] - self.start[0]) * dx + (point[1] - self.start[1]) * dy) / (dx * dx + dy * dy)
 
 
 class _Graph:
@@ -344,7 +346,7 @@ def recover(path, coils=FST_COILS):
             if labels[name][2] is None:
                 raise RecoveryError(f"coil {first}-{second}: label {name} touches no {labels[name][0]}")
 
-    recovery = Recovery((0.0, 0.0), db.Box(), [],
+    recovery = Recovery(db.Box(), [],
                         {name: (metal, (x / 1000, y / 1000)) for name, (metal, (x, y), _) in labels.items()})
     owners = {}
     for first, second in coils:
@@ -360,8 +362,6 @@ def recover(path, coils=FST_COILS):
             recovery.box += region.bbox()
         recovery.coils.append(coil)
 
-    box = recovery.box
-    recovery.centre = (0.5 * (box.left + box.right) / 1000, 0.5 * (box.bottom + box.top) / 1000)
     if recovery.problems:
         return recovery
     label_points = {name: (metal, point) for name, (metal, point, _) in labels.items()}

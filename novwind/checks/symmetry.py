@@ -8,6 +8,8 @@ from novwind.checks import coils, run_command
 
 # centrelines of mirrored coils agree to rounding; a grid step is a real difference
 LENGTH_TOLERANCE_UM = 0.005
+# metals and vias interleaved from the bottom of the stack
+STACK = tuple(layer for pair in zip(kit.METALS, kit.VIAS) for layer in pair) + kit.METALS[-1:]
 
 
 @dataclass
@@ -50,8 +52,7 @@ def compare(recovery):
     traced = one.path is not None and two.path is not None
     lengths = (one.lengths(), two.lengths()) if traced else ({}, {})
 
-    layers = [layer for layer in kit.METALS + kit.VIAS if layer in one.polygons or layer in two.polygons]
-    for layer in sorted(layers, key=_stack_order):
+    for layer in [layer for layer in STACK if layer in one.polygons or layer in two.polygons]:
         turned = one.polygons.get(layer, db.Region()).transformed(turn)
         own = two.polygons.get(layer, db.Region())
         xor_area = (turned ^ own).area() * 1e-6
@@ -79,13 +80,6 @@ def compare(recovery):
             report.problems.append(f"{other_metal}: port {theirs} at ({ox:g}, {oy:g}) um is not port {mine} turned "
                                    f"180 degrees ({landed.x / 1000:g}, {landed.y / 1000:g}) um")
     return report
-
-
-def _stack_order(layer):
-    # metals and vias interleaved from the bottom of the stack
-    if layer in kit.METALS:
-        return 2 * kit.METALS.index(layer)
-    return 2 * kit.VIAS.index(layer) + 1
 
 
 def check(path):

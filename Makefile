@@ -4,7 +4,7 @@ LAYOUTS = build/gds/fst.gds build/gds/fst_crossing_2.gds build/gds/fst_crossing_
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FST_CHECKS = connectivity symmetry direction rules
 
-.PHONY: all deps test pytest checks lvs-kit signoff clean
+.PHONY: all deps test pytest checks lvs-kit signoff model clean
 
 all: $(LAYOUTS)
 
@@ -34,6 +34,11 @@ checks: build/gds/fst.gds
 
 lvs-kit: build/gds/fst.gds
 	$(PYTHON) -m novwind.checks.kit_lvs build/gds/fst.gds cells/fst.cdl build/lvs/fst
+
+# Magic's netlist from signoff's pex check is the capacitance comparison
+model: build/gds/fst.gds
+	signoff run signoff/fst.toml --only pex
+	$(PYTHON) -m novwind.model.fst build/gds/fst.gds --out build/model --magic build/signoff/fst/netlists/fst.spice
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -7,8 +7,9 @@ worked the drawn transformer through the changed plan. This table keeps every fi
 it and the test or run that now covers it. Where the part a finding concerns is not drawn or
 written yet, the row says so and the part stands on ``signoff/pending``.
 
-Only fst (the transformer) and its geometry checks are built so far. esd_pad, cal_mux, the fst
-model, the rf bench, the least-area search and the views are not.
+Only fst (the transformer), its geometry checks and its subcircuit model per stack corner are
+built so far. esd_pad, cal_mux, the two-port extraction, the rf bench, the least-area search and
+the views are not.
 
 First review
 ------------
@@ -43,11 +44,12 @@ First review
      - Wheeler's formula sees only n, OD and ID, which both coils share, so a coil 2 with a
        lead 2 % of L longer still shows no L mismatch.
      - high
-     - Not built yet. The model must add each coil's own Neumann lead and underpass
-       inductance and take the mismatch from each coil's whole Neumann sum. The Neumann
-       integration itself exists (``novwind.model.neumann``).
-     - ``test_neumann.py`` for the integration only. The lengthened-lead copy waits for the
-       model (``missing:fst:model``).
+     - Each coil's series L in the subcircuit is Wheeler's L_DC plus the Neumann partial
+       inductance of its own drawn leads and underpass, inside the coupled ladder. The model
+       prints the mismatch from the series L and from each coil's whole Neumann sum.
+     - ``test_a_longer_lead_on_one_coil_reaches_its_own_inductance`` (either coil's lead
+       60 um longer raises that coil's lead term and series L alone). The lengthened-lead
+       copy against the l_mismatch row waits for the rf bench (``missing:fst:bench/rf``).
    * - O3
      - A magnitude formula for k passes a secondary wound the other way.
      - high
@@ -157,15 +159,17 @@ Second review
        found that they take it under 0.7, finding R1). The model, the rf bench and the search
        will take K from the Neumann M over sqrt(L1 L2) at each stack corner, never from the
        formula, summed over the centrelines and via hops that ``novwind.checks.coils``
-       recovers from the GDS. They are not built yet.
+       recovers from the GDS. The model does so (``novwind.model.fst``). The rf bench and the
+       search are not built yet.
      - The run of ``studies/coupling_neumann.py`` recorded in
-       ``studies/coupling_neumann.txt``. ``fst:spec:coupling`` and
-       ``missing:fst:model/k_from_neumann`` on the pending list.
+       ``studies/coupling_neumann.txt``, ``test_closed_form_overstates_the_neumann_coupling``,
+       ``test_subcircuit_couples_every_ladder_inductor_with_the_neumann_k``.
+       ``fst:spec:coupling`` and ``missing:fst:search`` on the pending list.
 
-Neither figure above comes from the drawn GDS yet. Both come from ideal centre lines of the
-planned geometry at each stack corner, with the loop columns of the same study (coaxial
-circles, Maxwell's formula) as the second calculation. At the points quoted they agree within
-0.011 in k.
+Both figures above come from ideal centre lines of the planned geometry at each stack corner,
+with the loop columns of the same study (coaxial circles, Maxwell's formula) as the second
+calculation. At the points quoted they agree within 0.011 in k. The model's sum over the drawn
+GDS is in the third review's table (finding R1).
 
 Third review
 ------------
@@ -184,20 +188,22 @@ Third review
        at the thick corner, and 0.695 once the eight crossing via stacks per coil are summed
        as vertical segments. Five turns do not fit while every step sits on the north side.
      - high
-     - Not built yet. The model and the search will sum the via stacks, and the generator
-       will spread the steps over the coil's TopMetal2 half. The coil recovery already gives
-       each via stack as a vertical hop at the centroid of its vias.
-     - Not covered yet. ``fst:spec:coupling`` stays on the pending list with this analysis as
-       its first attempt. The model issue sums the stacks, and the redesign issue meets the
-       0.72 margin.
+     - The model sums every via stack as vertical filaments between the metal mid-planes, one
+       per via row with its share of the current, and gives 0.715 without the stacks and
+       0.694 with them at the thick corner (``make model``). The search and the spread steps
+       of the redesign are not built yet.
+     - ``test_via_stacks_lower_the_coupling_at_every_corner`` (both sums printed at every
+       corner, the thick ones within 0.005 of the review's). ``fst:spec:coupling`` stays on
+       the pending list with the review's analysis as its first attempt.
    * - R2
      - With K on the first ladder branch only, the second branch's 6.4 % of L_DC is
        uncoupled and rf.k reads 0.679 where the Neumann K is 0.725.
      - medium
-     - Not built yet. Every ladder inductor will be coupled with the same K, and the lead term
-       will be part of the coupled inductance.
-     - Not covered yet. The model issue adds the test that holds rf.k without capacitors to
-       the Neumann K within 0.002 (``missing:fst:model``).
+     - Every ladder inductor is coupled to its counterpart in the other coil with the same K,
+       and the lead term is part of the ladder's inductance.
+     - ``test_subcircuit_couples_every_ladder_inductor_with_the_neumann_k``. The test that
+       holds rf.k without capacitors to the Neumann K within 0.002 comes with the two-port
+       extraction (``missing:fst:model/twoport``).
    * - R3
      - signoff refuses a configuration whose ``extracted`` key points at the model ("Lp is no
        kit device, resistor or capacitor"), and that route would make the capacitance second
@@ -205,8 +211,9 @@ Third review
      - medium
      - ``signoff/fst.toml`` holds no ``extracted`` key, so Magic's netlist stays the pex
        netlist.
-     - ``signoff run signoff/fst.toml`` (pex passes on Magic's netlist). The comparison of
-       the model's C with Magic's waits for the rf bench (``missing:fst:bench/rf``).
+     - ``signoff run signoff/fst.toml`` (pex passes on Magic's netlist). ``make model`` prints
+       the model's capacitance beside Magic's from the same GDS with their ratio
+       (``test_command_prints_magic_beside_the_model``).
    * - R4
      - With Metal5 as the lower metal, a thinner underpass must go to Metal4 or lower, and
        coil 2's inner via stack left in place lands on coil 1's Metal5, so the fault copy

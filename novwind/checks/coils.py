@@ -239,6 +239,31 @@ def _clusters(cuts, lower, upper):
     return list(groups.values())
 
 
+@dataclass
+class ViaStack:
+    via: str
+    lower: str
+    upper: str
+    centre: tuple
+    vias: list
+
+
+def via_stacks(coil):
+    """The coil's via arrays, one per via layer and place, in um."""
+    outlines = {metal: _polygons(coil.polygons[metal]) for metal in kit.METALS if metal in coil.polygons}
+    result = []
+    for lower, via in zip(kit.METALS, kit.VIAS):
+        if via not in coil.polygons:
+            continue
+        upper = kit.METALS[kit.METALS.index(lower) + 1]
+        for group in _clusters(coil.polygons[via], outlines[lower], outlines[upper]):
+            boxes = [(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000) for _, _, box, _ in group]
+            centre = (sum(entry[3][0] for entry in group) / len(group) / 1000,
+                      sum(entry[3][1] for entry in group) / len(group) / 1000)
+            result.append(ViaStack(via, lower, upper, centre, boxes))
+    return result
+
+
 def _gather(extraction, net, first, second):
     l2n = extraction.netlist
     polygons = {}

@@ -253,19 +253,33 @@ def inductance_matrix(segments):
     return matrix
 
 
-def loop_inductance(segments):
-    """Inductance (nH) of a path, the sum of its partial inductance matrix."""
-    return float(inductance_matrix(segments).sum())
+def _weights(weights, count):
+    if weights is None:
+        return np.ones(count)
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != (count,) or not np.isfinite(weights).all():
+        raise ValueError(f"need {count} finite current shares, one per segment")
+    return weights
 
 
-def coupling(coil1, coil2):
+def loop_inductance(segments, weights=None):
+    """Inductance (nH) of a path, the sum of its partial inductance matrix, each
+    segment carrying its share of the current (1 where none is given)."""
+    matrix = inductance_matrix(segments)
+    shares = _weights(weights, len(matrix))
+    return float(shares @ matrix @ shares)
+
+
+def coupling(coil1, coil2, weights1=None, weights2=None):
     """L1, L2 and M (nH) and k of two coils given as segment lists.  M is
     positive when currents along both lists link the same flux."""
     coil1 = as_segments(coil1)
     coil2 = as_segments(coil2)
-    l1 = loop_inductance(coil1)
-    l2 = loop_inductance(coil2)
-    m = float(mutual_matrix(coil1, coil2).sum())
+    shares1 = _weights(weights1, len(coil1))
+    shares2 = _weights(weights2, len(coil2))
+    l1 = loop_inductance(coil1, shares1)
+    l2 = loop_inductance(coil2, shares2)
+    m = float(shares1 @ mutual_matrix(coil1, coil2) @ shares2)
     if l1 <= 0 or l2 <= 0:
         raise ValueError("a coil has non-positive self inductance, check its segments")
     return Coupling(l1, l2, m, m / float(np.sqrt(l1 * l2)))

@@ -1,0 +1,246 @@
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from novwind import kit
+from novwind.checks import coils, direction
+
+# a chord this long across a run always leaves its trace
+CHORD_UM = 60.0
+# a via row holds the vias within this distance along the current
+ROW_UM = 0.3
+
+
+class DrawnError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    metal: str
+    start: tuple
+    end: tuple
+    width: float
+    lead: bool
+
+    @property
+    def length(self):
+        return math.hypot(self.end[0] - self.start[0], self.end[1] - self.start[1])
+
+
+@dataclass(frozen=True)
+class Stack:
+    via: str
+    lower: str
+    upper: str
+    rows: tuple
+    count: int
+    upward: bool
+    lead: bool
+
+
+@dataclass
+class DrawnCoil:
+    first: str
+    second: str
+    runs: list
+    stacks: list
+    turns: int
+    outer_diameter: float
+    inner_diameter: float
+    track_width: float
+    polygons: dict = field(repr=False)
+
+    @property
+    def name(self):
+        return f"{self.first}-{self.second}"
+
+    @property
+    def average_diameter(self):
+        return 0.5 * (self.outer_diameter + self.inner_diameter)
+
+    @property
+    def fill(self):
+        return (self.outer_diameter - self.inner_diameter) / (self.outer_diameter + self.inner_diameter)
+
+
+@dataclass
+class Drawing:
+    path: str
+    coils: list
+    centre: tuple
+    box: tuple
+
+    @property
+    def width(self):
+        return self.box[2] - self.box[0]
+
+    @property
+    def height(self):
+        return self.box[3] - self.box[1]
+
+
+def _chord(region, point, unit):
+    # width of the trace across a run, from the cut through its middle
+    nx, ny = -unit[1], unit[0]
+    a = db.Point(round(1000 * (point[0] - CHORD_UM * nx)), round(1000 * (point[1] - CHORD_UM * ny)))
+    b = db.Point(round(1000 * (point[0] + CHORD_UM * nx)), round(1000 * (point[1] + CHORD_UM * ny)))
+    probe = (point[0] * 1000, point[1] * 1000)
+    for edge in (db.Edges([db.Edge(a, b)]) & region).each():
+        ex, ey = edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y
+        length = math.hypot(ex, ey)
+        t = ((probe[0] - edge.p1.x) * ex + (probe[1] - edge.p1.y) * ey) / length
+        if -2 <= t <= length + 2:
+            return length / 1000
+    return None
+
+
+def _runs(coil, centre):
+    runs = []
+    for metal, start, end in coil.segments():
+        length = math.hypot(end[0] - start[0], end[1] - start[1])
+        middle = (0.5 * (start[0] + end[0]), 0.5 * (start[1] + end[1]))
+        unit = ((end[0] - start[0]) / length, (end[1] - start[1]) / length)
+        width = _chord(coil.polygons[metal], middle, unit)
+        if width is None or width <= 0:
+            raise DrawnError(f"coil {coil.name}: no {metal} across the run at ({middle[0]:.3f}, {middle[1]:.3f}) um")
+        runs.append((metal, start, end, width, direction.classify(metal, start, end, centre)))
+    return runs
+
+
+def _rows(stack, along):
+    # vias that share a position along the current form one row
+    ax, ay = along
+    keyed = sorted(stack.vias, key=lambda box: 0.5 * (box[0] + box[2]) * ax + 0.5 * (box[1] + box[3]) * ay)
+    rows = []
+    for box in keyed:
+        position = 0.5 * (box[0] + box[2]) * ax + 0.5 * (box[1] + box[3]) * ay
+        if rows and position - rows[-1][0] <= ROW_UM:
+            rows[-1][1].append(box)
+        else:
+            rows.append((position, [box]))
+    result = []
+    for _, boxes in rows:
+        x = sum(0.5 * (b[0] + b[2]) for b in boxes) / len(boxes)
+        y = sum(0.5 * (b[1] + b[3]) for b in boxes) / len(boxes)
+        across = max(b[2] for b in boxes) - min(b[0] for b in boxes)
+        deep = max(b[3] for b in boxes) - min(b[1] for b in boxes)
+        if abs(ax) > abs(ay):
+            across, deep = deep, across
+        result.append((x, y, across, deep, len(boxes)))
+    return tuple(result)
+
+
+def _stack_at(stacks, lower, upper, x, y):
+    for stack in stacks:
+        if stack.lower == lower and stack.upper == upper and math.hypot(stack.centre[0] - x, stack.centre[1] - y) < 1e-3:
+            return stack
+    raise DrawnError(f"no via array between {lower} and {upper} at ({x:.3f}, {y:.3f}) um")
+
+
+def _lead_span(classified):
+    # the winding runs from its first tangential run to its last one
+    tangential = [index for index, entry in enumerate(classified) if entry[4].sense != 0]
+    if not tangential:
+        raise DrawnError("the coil has no run along its octagon")
+    return tangential[0], tangential[-1]
+
+
+def _measure(entries, centre, first, last):
+    winding = [entry for entry in entries[first:last + 1] if entry[4].sense != 0]
+    weights = {}
+    for metal, start, end, width, segment in winding:
+        key = round(width, 3)
+        weights[key] = weights.get(key, 0.0) + segment.length
+    track = max(weights, key=lambda key: (weights[key], key))
+    tracks = [entry for entry in winding if abs(entry[3] - track) <= 1e-3]
+    outer = max(entry[4].apothem for entry in tracks) + 0.5 * track
+    inner = min(entry[4].apothem for entry in tracks) - 0.5 * track
+    return track, 2 * outer, 2 * inner
+
+
+def _turns(entries, centre, first, last, away):
+    # tracks crossed by a ray from the centre, pointing away from the ports
+    count = 0
+    ray = (centre[0] + 1e4 * away[0], centre[1] + 1e4 * away[1])
+    for metal, start, end, width, segment in entries[first:last + 1]:
+        if segment.sense != 0 and _segments_cross(centre, ray, start, end):
+            count += 1
+    return count
+
+
+def _segments_cross(a, b, c, d):
+    def side(p, q, r):
+        return (q[0] - p[0]) * (r[1] - p[1]) - (q[1] - p[1]) * (r[0] - p[0])
+    return side(a, b, c) * side(a, b, d) < 0 and side(c, d, a) * side(c, d, b) < 0
+
+
+def _coil(coil, centre, away):
+    entries = _runs(coil, centre)
+    first, last = _lead_span(entries)
+    track, outer, inner = _measure(entries, centre, first, last)
+    turns = _turns(entries, centre, first, last, away)
+    if turns < 1:
+        raise DrawnError(f"coil {coil.name}: no turn crosses the ray away from its ports")
+    if inner <= 0 or outer <= inner:
+        raise DrawnError(f"coil {coil.name}: outer {outer:.3f} um and inner {inner:.3f} um diameters are not a ring")
+    runs = [Run(metal, start, end, width, not first <= index <= last)
+            for index, (metal, start, end, width, _) in enumerate(entries)]
+
+    # a via array is a lead one when it sits outside the winding span
+    arrays = coils.via_stacks(coil)
+    stacks = []
+    walked = 0
+    for (layer_a, xa, ya), (layer_b, xb, yb) in zip(coil.path, coil.path[1:]):
+        if layer_a == layer_b:
+            if math.hypot(xb - xa, yb - ya) > 1e-4:
+                walked += 1
+            continue
+        low, high = sorted((layer_a, layer_b), key=kit.METALS.index)
+        array = _stack_at(arrays, low, high, xa, ya)
+        along = _current_direction(coil.path, (layer_a, xa, ya))
+        stacks.append(Stack(array.via, low, high, _rows(array, along), len(array.vias),
+                            kit.METALS.index(layer_b) > kit.METALS.index(layer_a),
+                            not first < walked <= last))
+    return DrawnCoil(coil.first, coil.second, runs, stacks, turns, outer, inner, track, coil.polygons)
+
+
+def _current_direction(path, point):
+    # direction of the horizontal run that reaches or leaves the via array
+    index = path.index(point)
+    for step in (-1, 1):
+        j = index
+        while 0 <= j + step < len(path):
+            a, b = path[j], path[j + step]
+            if a[0] == b[0] and math.hypot(b[1] - a[1], b[2] - a[2]) > 1e-4:
+                length = math.hypot(b[1] - a[1], b[2] - a[2])
+                return ((b[1] - a[1]) / length, (b[2] - a[2]) / length)
+            j += step
+    return (1.0, 0.0)
+
+
+def read(path, recovery=None):
+    """Both coils of a drawn transformer, measured on their own polygons."""
+    try:
+        recovery = recovery or coils.recover(path)
+    except coils.RecoveryError as error:
+        raise DrawnError(str(error)) from None
+    if recovery.problems:
+        raise DrawnError("; ".join(recovery.problems))
+    if len(recovery.coils) != 2:
+        raise DrawnError(f"{len(recovery.coils)} coils recovered, the transformer has 2")
+    centre = recovery.centre
+    box = (recovery.box.left / 1000, recovery.box.bottom / 1000, recovery.box.right / 1000, recovery.box.top / 1000)
+    return Drawing(str(path), [_coil(coil, centre, _away(recovery, coil, centre)) for coil in recovery.coils],
+                   centre, box)
+
+
+def _away(recovery, coil, centre):
+    ports = [recovery.labels[name][1] for name in (coil.first, coil.second)]
+    x = 0.5 * (ports[0][0] + ports[1][0]) - centre[0]
+    y = 0.5 * (ports[0][1] + ports[1][1]) - centre[1]
+    size = math.hypot(x, y)
+    if size < 1e-3:
+        raise DrawnError(f"coil {coil.name}: its ports sit about the centre, so no side is away from them")
+    return (-x / size, -y / size)

@@ -15,8 +15,9 @@ row of `signoff/pending`.
 
 Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and the `klayout` binary on
 the path. `make` installs the packages listed in `pyproject.toml` into the Python that runs it
-(`PYTHON`, default `python3`). `pdftotext` (Debian package poppler-utils) is needed by the stack
-model, which reads the metal and dielectric extremes from the kit's process specification.
+(`PYTHON`, default `python3`). The stack model reads the metal and dielectric extremes, the via
+resistances and the substrate resistivity from the kit's process specification with the `pypdf`
+package, which `make` installs with the rest.
 
 ### Sign-off
 
@@ -76,18 +77,77 @@ lines of both coils at each stack corner (the run of `studies/coupling_neumann.p
 For the tracks that `designs/fst.toml` draws (Metal5, d_avg 129 um), the same run gives
 k = 0.725 and L1 = 3.04 nH at the thick corner, and k = 0.768 and L1 = 3.07 nH nominal.
 
-At the thick corner the closed-form estimate overstates k by 0.10 to 0.13, because the centre
-planes of the two turn metals lie further apart than the track pitch allows for, so it is not
-used to choose the design. On ideal centre lines, Metal5 is the only lower metal that keeps k
-above the 0.7 of the coupling row at the thick corner with 4 turns. The third design review
-summed the drawn coil with its eight crossing via stacks per coil and found 0.695 there
-(Design review, third review, finding R1), so the coupling row stays on `signoff/pending` until the
-redesign with more turns. The cost of Metal5 is that the TopMetal1 underpasses pass only about
-0.85 um above the Metal5 half-turns of the other coil (nominal stack), a capacitance that no
-model of this project contains yet.
+The closed form 0.9 - d_s/d_avg of the transformer paper overstates k at every corner, because
+the centre planes of the two turn metals lie further apart than the track pitch allows for, so it
+is printed beside and never used. On the drawn coil the Neumann sum tells a different story from
+the ideal centre lines above. Summed over both coils' recovered centrelines with their lanes, leads
+and underpasses, and with every crossing via stack as vertical filaments between the metal
+mid-planes, the drawn coil gives (run: `make model` on `designs/fst.toml` as committed with this
+text, 2026-12-25):
+
+| stack corner | k with the via stacks | k without them | closed form |
+|---|---|---|---|
+| nominal | 0.743 | 0.757 | 0.843 |
+| thin | 0.776 | 0.787 | 0.853 |
+| thick | 0.694 | 0.715 | 0.826 |
+
+The via stacks, each about 9.5 um tall at the thick corner and 4 um from a stack of the other coil
+that carries current the other way, cost 0.02 in k. Four turns on Metal5 therefore miss the 0.7 of
+the coupling row at the thick corner, as the third design review found (0.695, finding R1), and
+the coupling row stays on `signoff/pending` until the redesign with more turns.
 
 Built from `designs/fst.toml`, the cell measures 158.99 x 175.96 um (run `signoff run
 signoff/fst.toml`, figures spec.width and spec.height).
+
+## fst model
+
+`make model` writes one ngspice subcircuit per stack corner, `build/model/fst_nominal.sp`,
+`fst_thin.sp` and `fst_thick.sp`, from `build/gds/fst.gds` alone, and prints the table below. It
+runs `python3 -m novwind.model.fst GDS --out DIR --magic NETLIST`, with the netlist that
+signoff's pex check extracts from the same GDS as the capacitance comparison. Each subcircuit has
+the ports P1 P2 P3 P4 SUB, with P1 and P2 the dotted ends.
+
+Each coil is read from its own polygons through the coil recovery of the checks. Its turn count
+is the number of tracks that a ray from the centre crosses on the side away from its ports, and
+its outer and inner diameters are those of its tracks. The parts of the model are:
+
+| part | how it is made |
+|---|---|
+| series L | the transformer paper's modified Wheeler expression, equation (1), plus the Neumann partial inductance of the coil's own leads and underpass |
+| K | Neumann M / sqrt(L1 L2) over both coils' drawn centrelines at each metal's mid-height, via stacks as vertical filaments, one per via row with its share of the current |
+| R_DC | sheet resistance times length over drawn width of every straight run of the centreline, plus each via array's resistance per via over its via count |
+| skin ladder | the paper's two-branch ladder, equation (3), K_Rp = 1.1, K_Lp = 0.3, in two halves per coil, every ladder inductor coupled to its counterpart by K |
+| C between the coils | plate area of each overlap with nothing between, plus an edge term after Palmer's fringe correction, spread over each coil's ends and centre by where the overlap lies along it |
+| C to substrate | each coil's exposed metal with the spaces between its turns closed (the paper's ring area of equation (5), taken from the drawing) at that metal's height, plus the same edge term |
+| substrate | six blocks, one under each port and coil centre, sharing the paper's C_sub and R_sub of equations (8) and (9) |
+
+Stack values come from the kit (SG13G2 Process Specification, sections 2.13, 2.14 and 2.17 and
+Fig. 1.1.2, and the kit's typical interconnect technology file). `--sources` prints each value
+with its source. The substrate resistivity is the RSBLK target at every stack corner.
+
+Run `make model` on `designs/fst.toml` as committed with this text (2026-12-25), per coil (both
+coils give the same figures):
+
+| figure | nominal | thin | thick |
+|---|---|---|---|
+| L_DC, Wheeler (nH) | 3.023 | 3.023 | 3.023 |
+| lead and underpass term (nH) | 0.023 | 0.023 | 0.024 |
+| Neumann L (nH) | 3.070 | 3.083 | 3.049 |
+| Neumann M (nH) | 2.281 | 2.393 | 2.116 |
+| R_DC (ohm) | 24.98 | 34.33 | 18.01 |
+| R_DC in the via arrays (ohm) | 6.42 | 12.30 | 2.92 |
+| C between the coils (fF) | 117.1 | 131.3 | 102.2 |
+| C from each coil to substrate (fF) | 61.8 | 69.8 | 53.3 |
+
+Magic's extraction of the same GDS reads 96.8 fF between the coils and 104.0 and 104.2 fF from
+the coils to substrate, so the model holds 1.21 times Magic's coil-to-coil capacitance and 0.59
+times its substrate capacitance at the nominal corner. The ratio is printed, not bounded. The via
+arrays of the crossings carry a quarter of R_DC at the nominal corner and a third at the thin one.
+
+Two second opinions are checked on every run of the command, and the command writes no subcircuit
+when either fails. The Neumann L of each coil must lie within 15 % of its series L, which a factor
+of two in the turn count cannot meet. An ngspice DC run of each emitted subcircuit must give each
+coil's R_DC within 1 % of the hand sum.
 
 ## Checks
 

@@ -326,3 +326,14 @@ def test_command_writes_nothing_when_a_second_opinion_fails(fst_gds, tmp_path, c
     status, output = run_main([str(fst_gds), "--out", str(tmp_path / "model")], capsys)
     assert status == 1 and "model: FAIL: thick: planted" in output
     assert_nothing_written(tmp_path / "model")
+
+
+@pytest.mark.parametrize("turns, inner, lower", [(3, 70.0, "Metal4"), (6, 130.0, "Metal3")])
+def test_model_reads_drawn_variants(fst_variant, turns, inner, lower):
+    model = fst.build(drawn.read(fst_variant(turns, inner, lower)), stack.THICK)
+    for coil in model.coils:
+        assert coil.turns == turns
+        assert coil.inner_diameter == pytest.approx(inner, abs=0.05)
+    assert fst.inductance_problems(model) == []
+    assert model.k < model.k_without_stacks
+    assert model.sources["lower"] == lower

@@ -303,18 +303,14 @@ def _walk(coil, label_points, short_links):
         pieces[metal] = _pieces(metal, coil.polygons[metal], outlines[metal], short_links)
         _join_pieces(graph, pieces[metal], outlines[metal])
 
-    for lower, via in zip(kit.METALS, kit.VIAS):
-        if via not in coil.polygons:
-            continue
-        upper = kit.METALS[kit.METALS.index(lower) + 1]
-        for group in _clusters(coil.polygons[via], outlines[lower], outlines[upper]):
-            centre = (sum(entry[3][0] for entry in group) / len(group), sum(entry[3][1] for entry in group) / len(group))
-            ends = []
-            for metal in (lower, upper):
-                foot = _attach(graph, pieces[metal], outlines[metal], metal, centre, f"{via} stack")
-                graph.join(foot, graph.key(metal, centre))
-                ends.append(graph.key(metal, centre))
-            graph.join(ends[0], ends[1], 0.0)
+    for array in via_stacks(coil):
+        centre = (1000 * array.centre[0], 1000 * array.centre[1])
+        ends = []
+        for metal in (array.lower, array.upper):
+            foot = _attach(graph, pieces[metal], outlines[metal], metal, centre, f"{array.via} stack")
+            graph.join(foot, graph.key(metal, centre))
+            ends.append(graph.key(metal, centre))
+        graph.join(ends[0], ends[1], 0.0)
 
     ports = []
     for name in (coil.first, coil.second):

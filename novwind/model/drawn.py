@@ -60,10 +60,6 @@ class DrawnCoil:
     def average_diameter(self):
         return 0.5 * (self.outer_diameter + self.inner_diameter)
 
-    @property
-    def fill(self):
-        return (self.outer_diameter - self.inner_diameter) / (self.outer_diameter + self.inner_diameter)
-
 
 @dataclass
 class Drawing:
@@ -147,7 +143,7 @@ def _lead_span(classified):
     return tangential[0], tangential[-1]
 
 
-def _measure(entries, centre, first, last):
+def _measure(entries, first, last):
     winding = [entry for entry in entries[first:last + 1] if entry[4].sense != 0]
     weights = {}
     for metal, start, end, width, segment in winding:
@@ -179,7 +175,7 @@ def _segments_cross(a, b, c, d):
 def _coil(coil, centre, away):
     entries = _runs(coil, centre)
     first, last = _lead_span(entries)
-    track, outer, inner = _measure(entries, centre, first, last)
+    track, outer, inner = _measure(entries, first, last)
     turns = _turns(entries, centre, first, last, away)
     if turns < 1:
         raise DrawnError(f"coil {coil.name}: no turn crosses the ray away from its ports")

@@ -21,7 +21,6 @@ K_LP = 0.3
 SLIVER_NM = 250
 # vias of one coil and its own metal within this distance are one node
 VIA_KEEPOUT_NM = 2000
-NODES = ("first", "centre", "second")
 CORNERS = (stack.NOMINAL, stack.THIN, stack.THICK)
 CORNER_FILES = {stack.NOMINAL: "nominal", stack.THIN: "thin", stack.THICK: "thick"}
 

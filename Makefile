@@ -39,6 +39,7 @@ lvs-kit: build/gds/fst.gds
 model: build/gds/fst.gds
 	signoff run signoff/fst.toml --only pex
 	$(PYTHON) -m novwind.model.fst build/gds/fst.gds --out build/model --magic build/signoff/fst/netlists/fst.spice
+	$(PYTHON) -m novwind.model.report build/gds/fst.gds --model build/model --magic build/signoff/fst/netlists/fst.spice --out doc/fst_model.md
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

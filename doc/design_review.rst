@@ -7,8 +7,8 @@ worked the drawn transformer through the changed plan. This table keeps every fi
 it and the test or run that now covers it. Where the part a finding concerns is not drawn or
 written yet, the row says so and the part stands on ``signoff/pending``.
 
-Only fst (the transformer), its geometry checks and its subcircuit model per stack corner are
-built so far. esd_pad, cal_mux, the two-port extraction, the rf bench, the least-area search and
+Only fst (the transformer), its geometry checks, its subcircuit model per stack corner and the
+two-port extraction are built so far. esd_pad, cal_mux, the rf bench, the least-area search and
 the views are not.
 
 First review
@@ -53,10 +53,13 @@ First review
    * - O3
      - A magnitude formula for k passes a secondary wound the other way.
      - high
-     - Not built yet. k will be signed, from Im Z21 of the transformer two-port, and its
-       sign must equal that of the Neumann M.
-     - ``test_reversing_a_coil_flips_the_mutual`` checks the Neumann sign. The extraction
-       and its known-K netlist wait for the rf bench (``missing:fst:bench/rf``).
+     - k is signed, Im Z21 / sqrt(Im Z11 Im Z22) of the transformer two-port with P1 and P2
+       dotted (``novwind.model.twoport``). The paper's equation (15) is printed beside it.
+     - ``test_coupling_keeps_its_sign`` (K = +0.8 and -0.8 come back within 0.01 with their
+       sign, while equation (15) reads +0.8 for both), ``test_swapped_secondary_reverses_k``,
+       ``test_extracted_figures_of_the_built_transformer`` (sign of k against the Neumann M),
+       ``test_reversing_a_coil_flips_the_mutual``. The rf bench that runs it under signoff
+       waits (``missing:fst:bench/rf``).
    * - O4
      - ESD diodes sized for 1 A need 35 to 44 pF, about 100 times the pad budget.
      - high
@@ -115,9 +118,12 @@ First review
      - L read from Y11 of the transformer two-port is that of a shorted secondary and reads
        a third of the true L.
      - high
-     - Not built yet. L, Q and SRF will come from each coil as its own two-port with the
-       other floating.
-     - ``missing:fst:bench/rf``.
+     - L, Q and SRF come from 1/Y11 of each coil as its own two-port with the other coil
+       open (``novwind.model.twoport``).
+     - ``test_known_coupled_coils_and_tank_come_back`` (L of a 2.5 nH coil coupled by K = 0.8
+       back within 2 %, where the shorted-secondary reading would give 0.9 nH),
+       ``test_low_frequency_inductance_against_the_series_inductance``. The rf bench waits
+       (``missing:fst:bench/rf``).
    * - B2
      - A clamp sized from on-resistance is about 3.7 times too narrow, because it saturates.
      - high
@@ -201,9 +207,10 @@ Third review
      - medium
      - Every ladder inductor is coupled to its counterpart in the other coil with the same K,
        and the lead term is part of the ladder's inductance.
-     - ``test_subcircuit_couples_every_ladder_inductor_with_the_neumann_k``. The test that
-       holds rf.k without capacitors to the Neumann K within 0.002 comes with the two-port
-       extraction (``missing:fst:model/twoport``).
+     - ``test_subcircuit_couples_every_ladder_inductor_with_the_neumann_k``,
+       ``test_capacitors_removed_give_the_neumann_k`` (k of each corner's subcircuit without
+       capacitors within 0.002 of its Neumann K; 0.0003 at most in the run of
+       ``doc/fst_model.md``).
    * - R3
      - signoff refuses a configuration whose ``extracted`` key points at the model ("Lp is no
        kit device, resistor or capacitor"), and that route would make the capacitance second

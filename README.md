@@ -149,6 +149,55 @@ when either fails. The Neumann L of each coil must lie within 15 % of its series
 of two in the turn count cannot meet. An ngspice DC run of each emitted subcircuit must give each
 coil's R_DC within 1 % of the hand sum.
 
+### Extraction
+
+`python3 -m novwind.model.twoport SUBCKT` reads a subcircuit the way a measured device is read.
+It runs ngspice AC sweeps from 0.1 to 20 GHz (on to 100 GHz for a coil that has not resonated
+by 20 GHz) in a run folder of its own, one thread each, and prints one `name = number` line for
+each figure of the transformer's specification. It writes a Touchstone file of each two-port
+beside the subcircuit.
+
+| figure | how it is read |
+|---|---|
+| l_pri_nh, l_sec_nh | Im(1/Y11) / (2 pi f) at 1 GHz of each coil as its own two-port against SUB, the other coil open |
+| l_mismatch_pct | 100 \|a - b\| over their mean |
+| k | Im Z21 / sqrt(Im Z11 Im Z22) at 1 GHz of P1 against P2 with P3 and P4 grounded, signed |
+| srf_pri_ghz, srf_sec_ghz | the first zero crossing of Im(1/Y11) |
+| q_pri_peak, q_sec_peak | the largest Im(1/Y11) / Re(1/Y11) below the SRF |
+
+A missing or garbled file, a port list that is not P1 P2 P3 P4 SUB, an ngspice failure, a value
+that is not a number and a coil with no resonance below 100 GHz each end the command with its
+reason and no figure. The paper's equation (15), a magnitude, is printed beside k as a comment.
+
+`make model` runs the extraction on each corner and writes `doc/fst_model.md`, the model report
+with every stack value and its source, the second opinions and the rerun of the paper's own coil,
+and the plots `build/model/fst_l.png` and `build/model/fst_q.png`. From the run of 2026-12-25
+recorded in that report:
+
+| figure | nominal | thin | thick |
+|---|---|---|---|
+| L at 1 GHz, each coil (nH) | 3.021 | 2.995 | 3.035 |
+| k at 1 GHz | 0.759 | 0.810 | 0.701 |
+| SRF, each coil (GHz) | 23.1 | 21.6 | 25.0 |
+| peak Q, each coil | 4.22 | 3.39 | 5.24 |
+
+The capacitance between the coils adds to Im Z21 at 1 GHz, so the extracted k lies above the
+magnetic K of the subcircuit (0.694 at the thick corner). The margin of 0.0006 over 0.7 there
+therefore rests on the model's coil-to-coil capacitance, which is 1.06 times Magic's at that
+corner. The SRF comes from six lumped substrate blocks behind the paper's R_sub, and the model's
+capacitance to substrate is about 0.6 of Magic's, so the SRF is read high rather than low.
+
+The paper's published coil (inner diameter 100 um, 6 um track, 160 um outer diameter), drawn on
+the project's octagon tracks and modelled on the paper's 0.13 um technology table, gives 3.01 nH
+by Wheeler and 3.06 nH by the Neumann sum, beside the 3 to 3.5 nH the paper drew it for (its
+Table II computes 2.999 nH and measures 2.933 nH). The Neumann k is 0.855 beside the paper's 0.86.
+
+### Known misses
+
+| test | what is missed |
+|---|---|
+| `test_low_frequency_inductance_at_the_thin_corner` | At low frequency Im(1/Y11) / (2 pi f) tends to L - R^2 C, and R is highest at the thin corner, so the subcircuit's L at 0.1 GHz reads 2.1 % under its series L, past the 2 % bound. Without capacitors the same extraction gives the series L at every corner. |
+
 ## Checks
 
 Every check reads the GDS alone. The symmetry and direction checks share `novwind.checks.coils`,

@@ -9,7 +9,8 @@ import klayout.db as db
 import numpy as np
 
 from novwind import kit
-from novwind.model import drawn, neumann, stack
+from novwind.checks import coils as coil_recovery
+from novwind.model import drawn, magic, neumann, spice, stack
 
 MU0_NH_PER_UM = 4e-4 * math.pi
 # modified Wheeler coefficients of the transformer paper's equation (1)
@@ -27,6 +28,11 @@ CORNER_FILES = {stack.NOMINAL: "nominal", stack.THIN: "thin", stack.THICK: "thic
 
 class ModelError(ValueError):
     pass
+
+
+# what a bad layout, stack, netlist or run raises on its way through the model
+FAILURES = (ModelError, drawn.DrawnError, coil_recovery.RecoveryError, magic.NetlistError, kit.KitError,
+            spice.SpiceError, OSError, ValueError)
 
 
 @dataclass
@@ -567,23 +573,19 @@ def main(argv=None):
     parser.add_argument("--sources", action="store_true", help="print every stack value with its source")
     arguments = parser.parse_args(argv)
 
-    from novwind.model import magic as magic_netlist
     from novwind.model import subckt
-    from novwind.checks import coils as coil_recovery
 
     try:
         drawing = drawn.read(arguments.gds)
         drawing.path = _relative(arguments.gds)
         models = [build(drawing, corner) for corner in CORNERS]
         texts = {CORNER_FILES[model.corner]: subckt.emit(model) for model in models}
-        extracted = magic_netlist.read(arguments.magic) if arguments.magic else None
-    except (ModelError, drawn.DrawnError, coil_recovery.RecoveryError, magic_netlist.NetlistError,
-            kit.KitError, OSError, ValueError) as error:
+        extracted = magic.read(arguments.magic) if arguments.magic else None
+    except FAILURES as error:
         print(f"model: FAIL: {error}", file=sys.stderr)
         return 1
 
     out = Path(arguments.out)
-    from novwind.model import spice
     problems = []
     simulated = {}
     runs = tempfile.TemporaryDirectory(prefix="fst_model_")

@@ -4,9 +4,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from novwind import kit
-from novwind.checks import coils as coil_recovery
-from novwind.model import drawn, fst, magic, opinions, paper, spice, stack, subckt, twoport
+from novwind.model import drawn, fst, magic, opinions, paper, subckt, twoport
 
 SPEC = "SG13G2 Process Specification"
 ITF = "SG13G2 typical interconnect technology file"
@@ -255,8 +253,7 @@ def main(argv=None):
     command = " ".join(["python3 -m novwind.model.report"] + list(sys.argv[1:] if argv is None else argv))
     try:
         found = write(arguments.gds, arguments.model, arguments.magic, arguments.out, command)
-    except (fst.ModelError, drawn.DrawnError, coil_recovery.RecoveryError, magic.NetlistError, kit.KitError,
-            twoport.ExtractionError, spice.SpiceError, OSError, ValueError) as error:
+    except fst.FAILURES + (twoport.ExtractionError,) as error:
         print(f"report: FAIL: {error}", file=sys.stderr)
         return 1
     for opinion in found:

@@ -7,8 +7,8 @@ worked the drawn transformer through the changed plan. This table keeps every fi
 it and the test or run that now covers it. Where the part a finding concerns is not drawn or
 written yet, the row says so and the part stands on ``signoff/pending``.
 
-Only fst (the transformer), its geometry checks, its subcircuit model per stack corner and the
-two-port extraction are built so far. esd_pad, cal_mux, the rf bench, the least-area search and
+Only fst (the transformer), its geometry checks, its subcircuit model per stack corner, the
+two-port extraction and the rf bench are built so far. esd_pad, cal_mux, the least-area search and
 the views are not.
 
 First review
@@ -45,11 +45,11 @@ First review
        lead 2 % of L longer still shows no L mismatch.
      - high
      - Each coil's series L in the subcircuit is Wheeler's L_DC plus the Neumann partial
-       inductance of its own drawn leads and underpass, inside the coupled ladder. The model
-       prints the mismatch from the series L and from each coil's whole Neumann sum.
-     - ``test_a_longer_lead_on_one_coil_reaches_its_own_inductance`` (either coil's lead
-       60 um longer raises that coil's lead term and series L alone). The lengthened-lead
-       copy against the l_mismatch row waits for the rf bench (``missing:fst:bench/rf``).
+       inductance of its own drawn leads and underpass, inside the coupled ladder. The rf bench
+       takes l_mismatch from each coil's own two-port of that subcircuit.
+     - ``test_a_longer_lead_on_one_coil_reaches_its_own_inductance``,
+       ``test_longer_secondary_lead_fails_l_mismatch_and_symmetry`` (coil 2's lead drawn 80 um
+       longer reads 1.73 % on the rf bench, over the 1 % row, and fails the symmetry check).
    * - O3
      - A magnitude formula for k passes a secondary wound the other way.
      - high
@@ -58,8 +58,8 @@ First review
      - ``test_coupling_keeps_its_sign`` (K = +0.8 and -0.8 come back within 0.01 with their
        sign, while equation (15) reads +0.8 for both), ``test_swapped_secondary_reverses_k``,
        ``test_extracted_figures_of_the_built_transformer`` (sign of k against the Neumann M),
-       ``test_reversing_a_coil_flips_the_mutual``. The rf bench that runs it under signoff
-       waits (``missing:fst:bench/rf``).
+       ``test_reversing_a_coil_flips_the_mutual``, and the rf bench in ``signoff run
+       signoff/fst.toml``.
    * - O4
      - ESD diodes sized for 1 A need 35 to 44 pF, about 100 times the pad budget.
      - high
@@ -122,8 +122,8 @@ First review
        open (``novwind.model.twoport``).
      - ``test_known_coupled_coils_and_tank_come_back`` (L of a 2.5 nH coil coupled by K = 0.8
        back within 2 %, where the shorted-secondary reading would give 0.9 nH),
-       ``test_low_frequency_inductance_against_the_series_inductance``. The rf bench waits
-       (``missing:fst:bench/rf``).
+       ``test_low_frequency_inductance_against_the_series_inductance``, and the rf bench in
+       ``signoff run signoff/fst.toml``.
    * - B2
      - A clamp sized from on-resistance is about 3.7 times too narrow, because it saturates.
      - high
@@ -165,8 +165,8 @@ Second review
        found that they take it under 0.7, finding R1). The model, the rf bench and the search
        will take K from the Neumann M over sqrt(L1 L2) at each stack corner, never from the
        formula, summed over the centrelines and via hops that ``novwind.checks.coils``
-       recovers from the GDS. The model does so (``novwind.model.fst``). The rf bench and the
-       search are not built yet.
+       recovers from the GDS. The model and the rf bench do so (``novwind.model.fst``,
+       ``novwind.model.bench``). The search is not built yet.
      - The run of ``studies/coupling_neumann.py`` recorded in
        ``studies/coupling_neumann.txt``, ``test_closed_form_overstates_the_neumann_coupling``,
        ``test_subcircuit_couples_every_ladder_inductor_with_the_neumann_k``.
@@ -196,11 +196,14 @@ Third review
      - high
      - The model sums every via stack as vertical filaments between the metal mid-planes, one
        per via row with its share of the current, and gives 0.715 without the stacks and
-       0.694 with them at the thick corner (``make model``). The search and the spread steps
-       of the redesign are not built yet.
+       0.694 with them at the thick corner (``make model``). The coupling row reads k from
+       Z-parameters at 1 GHz, where the capacitance between the coils lifts it to 0.7006, so
+       the row is met by 0.0006 (``signoff run signoff/fst.toml``). The redesign for margin
+       (spread steps, more turns, the search) is not built yet.
      - ``test_via_stacks_lower_the_coupling_at_every_corner`` (both sums printed at every
-       corner, the thick ones within 0.005 of the review's). ``fst:spec:coupling`` stays on
-       the pending list with the review's analysis as its first attempt.
+       corner, the thick ones within 0.005 of the review's), the rf bench in ``signoff run
+       signoff/fst.toml``, which also prints k with the coil-to-coil capacitance scaled to
+       Magic's (0.7003 at thick).
    * - R2
      - With K on the first ladder branch only, the second branch's 6.4 % of L_DC is
        uncoupled and rf.k reads 0.679 where the Neumann K is 0.725.
@@ -218,9 +221,10 @@ Third review
      - medium
      - ``signoff/fst.toml`` holds no ``extracted`` key, so Magic's netlist stays the pex
        netlist.
-     - ``signoff run signoff/fst.toml`` (pex passes on Magic's netlist). ``make model`` prints
-       the model's capacitance beside Magic's from the same GDS with their ratio
-       (``test_command_prints_magic_beside_the_model``).
+     - ``signoff run signoff/fst.toml`` (pex passes on Magic's netlist, and the rf bench prints
+       the model's capacitance beside Magic's from ``SIGNOFF_NETLIST`` with their ratio at every
+       corner), ``test_bench_prints_magic_beside_the_model``,
+       ``test_command_prints_magic_beside_the_model``.
    * - R4
      - With Metal5 as the lower metal, a thinner underpass must go to Metal4 or lower, and
        coil 2's inner via stack left in place lands on coil 1's Metal5, so the fault copy
@@ -231,7 +235,8 @@ Third review
        Metal5, and changes coil 2 alone.
      - ``tests/test_faults.py`` (the copy has exactly two nets, coil 1 is unchanged, the kit
        DRC is clean), fault ``underpass_thinner`` in ``signoff run signoff/fst.toml``, caught
-       by the symmetry check. Its rdc_mismatch entry waits for the rf bench.
+       by the symmetry check, and fault ``underpass_thinner_rdc``, caught by the rdc_mismatch
+       row (4.9 to 6.6 %).
    * - R5
      - The plan said that the closed form overstates k by 0.10 to 0.13 on Metal5, where the
        study shows 0.054, 0.075 and 0.101 at the thin, nominal and thick corners, and it

@@ -10,6 +10,7 @@ from novwind.checks import coils, direction
 CHORD_UM = 60.0
 # a via row holds the vias within this distance along the current
 ROW_UM = 0.3
+CENTRE_PASSES = 5
 
 
 class DrawnError(ValueError):
@@ -226,10 +227,28 @@ def read(path, recovery=None):
         raise DrawnError("; ".join(recovery.problems))
     if len(recovery.coils) != 2:
         raise DrawnError(f"{len(recovery.coils)} coils recovered, the transformer has 2")
-    centre = recovery.centre
     box = (recovery.box.left / 1000, recovery.box.bottom / 1000, recovery.box.right / 1000, recovery.box.top / 1000)
+    centre = _winding_centre(recovery.coils, recovery.centre)
     return Drawing(str(path), [_coil(coil, centre, _away(recovery, coil, centre)) for coil in recovery.coils],
                    centre, box)
+
+
+def _winding_centre(coil_list, centre):
+    # a lead that sticks out moves the box but not the turns, so the centre is that of the windings
+    for _ in range(CENTRE_PASSES):
+        xs, ys = [], []
+        for coil in coil_list:
+            entries = _runs(coil, centre)
+            first, last = _lead_span(entries)
+            for metal, start, end, width, segment in entries[first:last + 1]:
+                if segment.sense != 0:
+                    xs += [start[0], end[0]]
+                    ys += [start[1], end[1]]
+        moved = (0.5 * (min(xs) + max(xs)), 0.5 * (min(ys) + max(ys)))
+        if math.hypot(moved[0] - centre[0], moved[1] - centre[1]) < 1e-4:
+            return moved
+        centre = moved
+    raise DrawnError(f"the centre of the windings does not settle within {CENTRE_PASSES} passes")
 
 
 def _away(recovery, coil, centre):

@@ -92,12 +92,36 @@ text, 2026-12-25):
 | thick | 0.694 | 0.715 | 0.826 |
 
 The via stacks, each about 9.5 um tall at the thick corner and 4 um from a stack of the other coil
-that carries current the other way, cost 0.02 in k. Four turns on Metal5 therefore miss the 0.7 of
-the coupling row at the thick corner, as the third design review found (0.695, finding R1), and
-the coupling row stays on `signoff/pending` until the redesign with more turns.
+that carries current the other way, cost 0.02 in k. The magnetic coupling of four turns on Metal5
+is therefore under 0.7 at the thick corner, as the third design review found (0.695, finding R1).
+The coupling row itself reads k from Z-parameters at 1 GHz, which also holds the capacitance
+between the coils, and that lifts it to 0.7006 (see the table below). The row is met by 0.0006,
+a margin that rests on the model's coil-to-coil capacitance. With that capacitance scaled to
+Magic's the bench reads 0.7003, so the row still holds, but the redesign with more turns is
+what gives it margin.
 
-Built from `designs/fst.toml`, the cell measures 158.99 x 175.96 um (run `signoff run
-signoff/fst.toml`, figures spec.width and spec.height).
+### Specification
+
+`signoff run signoff/fst.toml` (or `make signoff`) measures every row at the nominal, thin and
+thick stack corners. The `rf` bench (`python3 -m novwind.model.bench build/gds/fst.gds`, the
+corner from `SIGNOFF_STACK`) builds the model of the GDS at that corner's stack, extracts it as
+below, and prints Magic's capacitance from the pex netlist beside the model's. Run of 2026-12-25
+(`signoff run signoff/fst.toml`, verdict SIGNOFF OPEN, open only on the `fst:lvs:fst` tool row):
+
+| row | limit | nominal | thin | thick | worst margin |
+|---|---|---|---|---|---|
+| l_primary, l_secondary (nH) | >= 2.5 | 3.021 | 2.995 | 3.035 | 0.495 at thin |
+| l_mismatch (%) | <= 1 | 0.000 | 0.000 | 0.000 | 1.000 |
+| rdc_mismatch (%) | <= 1 | 0.000 | 0.000 | 0.000 | 1.000 |
+| coupling | >= 0.7 | 0.7587 | 0.8100 | 0.7006 | 0.0006 at thick |
+| srf_primary, srf_secondary (GHz) | >= 6 | 23.06 | 21.57 | 24.95 | 15.57 at thin |
+| width, height (um) | <= 180 | 158.99, 175.96 | | | 4.04 (height) |
+| q_primary, q_secondary (stretch) | >= 6 | 4.22 | 3.39 | 5.24 | missed by 2.61 at thin |
+| l_per_area (stretch, pH/um2) | >= 0.115 | 0.1080 | 0.1071 | 0.1085 | missed by 0.0079 at thin |
+
+Both coils give the same figures at every corner, each from its own polygons. The faults check
+holds a second entry for the thinner secondary underpass, which the rdc_mismatch row catches
+(4.9 to 6.6 % across the corners).
 
 ## fst model
 
@@ -252,6 +276,11 @@ project. The copy is rebuilt, and the named check must fail on it with a fixed m
 | coils_shorted | TopMetal2 across both lanes of the outermost east crossing | connectivity (short), kit LVS |
 | reverse_quadrant | coil 1's north-east quarter of the outer track fed from its north end by a TopMetal2 detour round the outside, with a TopMetal1 return to the step, so it carries current clockwise | direction |
 | underpass_thinner | coil 2's underpass on Metal4 instead of TopMetal1, its inner stack on a TopMetal2 tab inside the innermost track, clear of coil 1's Metal5 | symmetry |
+| underpass_thinner_rdc | the same copy | the rdc_mismatch row through the rf bench |
+
+The patch `tests/faults/secondary_lead_longer.patch`, which draws coil 2's outer lead 80 um
+longer, is applied by `tests/test_bench.py` rather than by signoff. The rf bench reads 1.73 %
+of L mismatch on that copy at the nominal corner and the symmetry check fails it too.
 
 Both of the last two copies keep exactly two nets and leave the other coil unchanged
 (`tests/test_faults.py`). The underpass_thinner copy passes the kit's DRC in the same tests, and

@@ -4,7 +4,7 @@ LAYOUTS = build/gds/fst.gds build/gds/fst_crossing_2.gds build/gds/fst_crossing_
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FST_CHECKS = connectivity symmetry direction rules
 
-.PHONY: all deps test pytest checks lvs-kit signoff model clean
+.PHONY: all deps test pytest checks lvs-kit signoff model search clean
 
 all: $(LAYOUTS)
 
@@ -40,6 +40,10 @@ model: build/gds/fst.gds
 	signoff run signoff/fst.toml --only pex
 	$(PYTHON) -m novwind.model.fst build/gds/fst.gds --out build/model --magic build/signoff/fst/netlists/fst.spice
 	$(PYTHON) -m novwind.model.report build/gds/fst.gds --model build/model --magic build/signoff/fst/netlists/fst.spice --out doc/fst_model.md
+
+# the least-area point under the design margins, written to the design with its candidate table
+search: build/deps.stamp
+	$(PYTHON) -m novwind.search --design designs/fst.toml --table designs/fst_search.txt
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -8,8 +8,8 @@ it and the test or run that now covers it. Where the part a finding concerns is 
 written yet, the row says so and the part stands on ``signoff/pending``.
 
 Only fst (the transformer), its geometry checks, its subcircuit model per stack corner, the
-two-port extraction and the rf bench are built so far. esd_pad, cal_mux, the least-area search and
-the views are not.
+two-port extraction, the rf bench and the least-area search are built so far. esd_pad, cal_mux
+and the views are not.
 
 First review
 ------------
@@ -49,7 +49,7 @@ First review
        takes l_mismatch from each coil's own two-port of that subcircuit.
      - ``test_a_longer_lead_on_one_coil_reaches_its_own_inductance``,
        ``test_longer_secondary_lead_fails_l_mismatch_and_symmetry`` (coil 2's lead drawn 80 um
-       longer reads 1.73 % on the rf bench, over the 1 % row, and fails the symmetry check).
+       longer reads 1.90 % on the rf bench, over the 1 % row, and fails the symmetry check).
    * - O3
      - A magnitude formula for k passes a secondary wound the other way.
      - high
@@ -94,15 +94,19 @@ First review
        TopVia2 on a diagonal needs more track than the rule gives, and a search that lands
        on k = 0.7000 misses it by one grid step.
      - high
-     - 45-degree edges come from offset lines snapped outward on the 5 nm grid, and via
-       stacks sit on axis-aligned sides only. The search, its margin and its re-check of the
-       drawn point are not built yet. The re-check will read each coil's centreline from the
-       drawing through ``novwind.checks.coils``, which recovers every crossing of drawn
-       variants from 2 to 7 turns.
+     - 45-degree edges come from offset lines snapped outward on the 5 nm grid, and the via
+       stacks of the turns sit on axis-aligned sides only. The search (``novwind.search``)
+       takes whole turn counts and each lower metal outright, snaps every candidate to the
+       grid and draws it before it is judged, holds K >= 0.72, L >= 2.6 nH and SRF >= 6.5 GHz
+       as margins, and steps the chosen point outward until its drawing meets every margin at
+       every corner.
      - ``test_45_degree_width_and_space_hold_the_rule_at_several_radii``,
        ``test_per_segment_rounding_would_break_the_rule``,
        ``test_via_stacks_sit_on_axis_aligned_sides_only``,
-       ``test_variants_recover_every_crossing``. The search waits (``missing:fst:search``).
+       ``test_variants_recover_every_crossing``, ``test_drawn_variants_are_drc_clean`` (3, 5
+       and 6 turns), ``tests/test_search.py`` (a candidate just past each margin is refused,
+       the least box is chosen in either order), ``make search`` (run of 2026-12-25 in
+       ``designs/fst_search.txt``).
    * - L5
      - The rule source lacked TM2.bR, so a coil of 6 um lines at 2 um over 60 um runs would
        pass the generator and fail the kit's DRC.
@@ -165,12 +169,11 @@ Second review
        found that they take it under 0.7, finding R1). The model, the rf bench and the search
        will take K from the Neumann M over sqrt(L1 L2) at each stack corner, never from the
        formula, summed over the centrelines and via hops that ``novwind.checks.coils``
-       recovers from the GDS. The model and the rf bench do so (``novwind.model.fst``,
-       ``novwind.model.bench``). The search is not built yet.
+       recovers from the GDS. The model, the rf bench and the search do so
+       (``novwind.model.fst``, ``novwind.model.bench``, ``novwind.search``).
      - The run of ``studies/coupling_neumann.py`` recorded in
        ``studies/coupling_neumann.txt``, ``test_closed_form_overstates_the_neumann_coupling``,
-       ``test_subcircuit_couples_every_ladder_inductor_with_the_neumann_k``.
-       ``fst:spec:coupling`` and ``missing:fst:search`` on the pending list.
+       ``test_subcircuit_couples_every_ladder_inductor_with_the_neumann_k``, ``make search``.
 
 Both figures above come from ideal centre lines of the planned geometry at each stack corner,
 with the loop columns of the same study (coaxial circles, Maxwell's formula) as the second
@@ -195,15 +198,15 @@ Third review
        as vertical segments. Five turns do not fit while every step sits on the north side.
      - high
      - The model sums every via stack as vertical filaments between the metal mid-planes, one
-       per via row with its share of the current, and gives 0.715 without the stacks and
-       0.694 with them at the thick corner (``make model``). The coupling row reads k from
-       Z-parameters at 1 GHz, where the capacitance between the coils lifts it to 0.7006, so
-       the row is met by 0.0006 (``signoff run signoff/fst.toml``). The redesign for margin
-       (spread steps, more turns, the search) is not built yet.
-     - ``test_via_stacks_lower_the_coupling_at_every_corner`` (both sums printed at every
-       corner, the thick ones within 0.005 of the review's), the rf bench in ``signoff run
-       signoff/fst.toml``, which also prints k with the coil-to-coil capacitance scaled to
-       Magic's (0.7003 at thick).
+       per via row with its share of the current. On the first drawing it gave 0.715 without
+       the stacks and 0.694 with them at the thick corner. The ports moved into the corners
+       of the box, the steps were set against the east end of the innermost track, and the
+       search chose 5 turns on Metal5 at 79 um in a 153.99 x 152.98 um box, where the drawn K
+       is 0.7202 with the stacks at the thick corner and the coupling row reads 0.7297.
+       Spreading the steps over the whole TopMetal2 half was studied and not drawn, because it
+       costs about 0.03 in k (``studies/step_spread.txt``).
+     - ``test_via_stacks_lower_the_coupling_at_every_corner``, ``make search``, the rf bench
+       in ``signoff run signoff/fst.toml``.
    * - R2
      - With K on the first ladder branch only, the second branch's 6.4 % of L_DC is
        uncoupled and rf.k reads 0.679 where the Neumann K is 0.725.
@@ -236,7 +239,7 @@ Third review
      - ``tests/test_faults.py`` (the copy has exactly two nets, coil 1 is unchanged, the kit
        DRC is clean), fault ``underpass_thinner`` in ``signoff run signoff/fst.toml``, caught
        by the symmetry check, and fault ``underpass_thinner_rdc``, caught by the rdc_mismatch
-       row (4.9 to 6.6 %).
+       row (7.6 to 8.1 % on ``designs/fst.toml``).
    * - R5
      - The plan said that the closed form overstates k by 0.10 to 0.13 on Metal5, where the
        study shows 0.054, 0.075 and 0.101 at the thin, nominal and thick corners, and it

@@ -9,9 +9,12 @@ from novwind.blocks import fst
 ROOT = Path(__file__).resolve().parent.parent
 
 
+REFERENCE = ROOT / "tests" / "cases" / "fst_reference.toml"
+
+
 @pytest.fixture(scope="session")
 def design():
-    return fst.FstParameters.from_toml(ROOT / "designs" / "fst.toml")
+    return fst.FstParameters.from_toml(REFERENCE)
 
 
 @pytest.fixture(scope="session")
@@ -108,7 +111,7 @@ def patched_layout(patch, tmp_path):
 
     gds = copy / "build" / "gds" / "fst.gds"
     environment = dict(os.environ, PYTHONPATH=str(copy))
-    built = subprocess.run(["python3", "-m", "novwind.blocks.fst", "designs/fst.toml", str(gds)], cwd=copy,
+    built = subprocess.run(["python3", "-m", "novwind.blocks.fst", str(REFERENCE), str(gds)], cwd=copy,
                            env=environment, capture_output=True, text=True, timeout=600)
     if built.returncode or not gds.is_file():
         pytest.fail(f"the copy patched with {patch.name} does not build (exit {built.returncode}):\n"

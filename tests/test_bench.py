@@ -38,8 +38,8 @@ def test_bench_prints_every_figure_at_each_corner(fst_gds, capsys, monkeypatch, 
     assert status == 0, err
     assert tuple(values) == FIGURES
     assert values["l_mismatch_pct"] < 1e-3 and values["rdc_mismatch_pct"] == 0
-    # lower L at 1 GHz over the 158.99 x 175.96 um box, in pH/um2
-    assert values["l_per_area_ph_um2"] == pytest.approx(1000 * values["l_pri_nh"] / (158.99 * 175.96), rel=1e-4)
+    # lower L at 1 GHz over the 158.99 x 157.98 um box, in pH/um2
+    assert values["l_per_area_ph_um2"] == pytest.approx(1000 * values["l_pri_nh"] / (158.99 * 157.98), rel=1e-4)
     assert "SIGNOFF_NETLIST is not set" in out
 
 
@@ -111,11 +111,11 @@ def test_halved_via_array_raises_rdc_mismatch_by_the_hand_amount(fst_gds, capsys
     status, values, out, err = run_bench(gds, "0", capsys, monkeypatch, tmp_path)
     assert status == 0, err
     # 2.2 ohm per TopVia1 over 3 vias in place of 6, plus the 1.26 um that the array's centre moves along
-    # the 2 um lane (Metal5 at 0.088 ohm/sq in place of TopMetal2 at 0.011), on an R_DC of 24.982 ohm
+    # the 2 um lane (Metal5 at 0.088 ohm/sq in place of TopMetal2 at 0.011), on an R_DC of 25.133 ohm
     step = 2.2 / 3 - 2.2 / 6
     lane = (0.088 - 0.011) * 1.26 / 2
-    low = 100 * (step + lane) / (24.982 + (step + lane) / 2)
-    high = 100 * (step + 2 * lane) / (24.982 + (step + 2 * lane) / 2)
+    low = 100 * (step + lane) / (25.133 + (step + lane) / 2)
+    high = 100 * (step + 2 * lane) / (25.133 + (step + 2 * lane) / 2)
     print(f"rdc_mismatch {values['rdc_mismatch_pct']:.3f} %, hand {low:.3f} to {high:.3f} %")
     assert low <= values["rdc_mismatch_pct"] <= high
 

@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from novwind import kit
+from novwind.blocks import fst
 from novwind.checks import coils
 from tests.conftest import VARIANTS
 
@@ -23,14 +24,22 @@ def test_centrelines_run_from_first_to_second_port(fst_gds):
 
 
 def test_centreline_length_against_the_drawn_octagons(fst_gds, design):
-    # hand sum: one centre octagon per turn, plus the P1 lead and the underpass to P3; the
-    # steps add what the gaps beside them take away, and the lane jogs add 0.8 um a crossing
+    # hand sum: one centre octagon per turn, less the arc of the outer track between its first step
+    # and the P1 lead on its north-west diagonal, plus the P1 lead and the underpass to P3; the steps
+    # add what the gaps beside them take away, and the lane jogs add 0.8 um a crossing
     recovery = coils.recover(fst_gds)
+    f = fst.frame(design)
     pitch = design.width_um + design.space_um
     apothems = [design.inner_diameter_um / 2 + design.width_um / 2 + index * pitch for index in range(design.turns)]
-    lead = recovery.labels["P1"][1][1] - apothems[-1]
-    underpass = recovery.labels["P3"][1][1] - apothems[0]
-    hand = sum(_octagon_perimeter(apothem) for apothem in apothems) + lead + underpass
+    outer = f.tracks[0]
+    diagonal = (outer.inner_diagonal + outer.outer_diagonal) / 2000
+    corner = diagonal - apothems[-1]
+    lead_x, lead_y = recovery.labels["P1"][1]
+    missing = (f.steps[1] / 1000 + corner) + (-corner - lead_x) * 2 ** 0.5
+    lead = lead_y - (diagonal + lead_x)
+    pad_x, pad_y = recovery.labels["P3"][1]
+    underpass = (pad_y - apothems[0]) + (f.steps[-1] / 1000 - pad_x)
+    hand = sum(_octagon_perimeter(apothem) for apothem in apothems) - missing + lead + underpass
     for coil in recovery.coils:
         assert sum(coil.lengths().values()) == pytest.approx(hand, rel=0.01)
 

@@ -166,8 +166,8 @@ def test_patch_that_breaks_the_build_fails(tmp_path):
 
 def test_each_check_catches_its_fault(thin_gds, quarter_gds):
     problems = symmetry.check(thin_gds).problems
-    assert "TopMetal1: coil P2-P4 is not coil P1-P3 turned 180 degrees (166.280 um2 differ)" in problems
+    assert "TopMetal1: coil P2-P4 is not coil P1-P3 turned 180 degrees (482.945 um2 differ)" in problems
     problems = direction.check(quarter_gds).problems
-    assert problems == ["coil P1-P3: 3 segments (92.36 um) run clockwise against its counter-clockwise sense, "
+    assert problems == ["coil P1-P3: 3 segments (90.14 um) run clockwise against its counter-clockwise sense, "
                         "in quadrant NE"]
     assert direction.check(thin_gds).passed

@@ -95,7 +95,7 @@ def test_wide_line_measurement_just_inside_and_just_past_the_rule():
     (dict(width_um=1.99, space_um=6.01), "TM2.a"),
     (dict(space_um=1.99), "TM2.b"),
     (dict(space_um=3.0), "pitch"),
-    (dict(inner_diameter_um=80.0), "too small for the steps"),
+    (dict(inner_diameter_um=50.0), "too small for the steps"),
     (dict(lower_metal="TopMetal1"), "crossings need"),
     (dict(underpass_metal="Metal4"), "must lie between"),
     (dict(turns=0), "turns"),
@@ -112,3 +112,25 @@ def test_unknown_design_key_is_refused(tmp_path):
     path.write_text("[fst]\nturns = 4\nwidth = 5.0\n")
     with pytest.raises(kit.RuleError, match="unknown fst parameter"):
         fst.FstParameters.from_toml(path)
+
+
+@pytest.mark.parametrize("turns, inner, lower", [(3, 70.0, "Metal5"), (5, 110.0, "Metal4"), (6, 130.0, "Metal3")])
+def test_drawn_variants_are_drc_clean(design, tmp_path, turns, inner, lower):
+    import dataclasses
+
+    from tests.conftest import kit_drc
+
+    parameters = dataclasses.replace(design, turns=turns, inner_diameter_um=inner, lower_metal=lower)
+    path = tmp_path / "fst.gds"
+    fst.write_gds(fst.build(parameters), path)
+    assert kit_drc(path, "fst", tmp_path / "drc") == {}
+
+
+def test_ports_sit_inside_the_octagons_square(fst_gds, design):
+    from tests.conftest import read_layout
+
+    layout, top = read_layout(fst_gds)
+    box = top.bbox()
+    outer = fst.frame(design).tracks[0].outer
+    assert (box.bottom, box.top) == (-outer, outer)
+    assert box.right - outer <= 1000

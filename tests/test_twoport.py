@@ -160,7 +160,7 @@ def test_low_frequency_inductance_against_the_series_inductance(built, extracted
 
 
 @pytest.mark.xfail(strict=True, reason="known miss: at the thin corner Im(1/Y11)/w at 0.1 GHz reads L - R^2 C, "
-                                       "2.1 % under the series L")
+                                       "2.4 % under the series L")
 def test_low_frequency_inductance_at_the_thin_corner(built, extracted):
     model, _ = built["thin"]
     assert extracted["thin"].primary.inductance_nh[0] == pytest.approx(model.coils[0].l_series, rel=0.02)

@@ -2,6 +2,7 @@ import klayout.db as db
 import pytest
 
 from novwind import kit
+from novwind.blocks import fst
 from novwind.geometry.via_stack import via_stack
 from tests.conftest import region
 
@@ -62,14 +63,18 @@ def test_off_grid_and_reversed_stacks_are_refused():
         via_stack("TopMetal2", "Metal3", (0, 0, 2.0, 5.0))
 
 
-def test_via_stacks_sit_on_axis_aligned_sides_only(fst_gds):
+def test_via_stacks_sit_on_axis_aligned_sides_only(fst_gds, design):
     from tests.conftest import read_layout
     layout, top = read_layout(fst_gds)
     tangent = 0.41421356
+    # the port pads sit in the corners of the box, outside the outermost track's diagonals
+    outermost = fst.frame(design).tracks[0]
     found = 0
     for via in kit.VIAS:
         for polygon in region(layout, top, kit.layer(via)).each():
             box = polygon.bbox()
+            if abs(box.center().x) + abs(box.center().y) > outermost.outer_diagonal:
+                continue
             for x, y in ((box.left, box.bottom), (box.right, box.top), (box.left, box.top), (box.right, box.bottom)):
                 small, large = sorted((abs(x), abs(y)))
                 assert small <= tangent * large, f"{via} at ({x}, {y}) nm lies off an axis-aligned side"

@@ -48,6 +48,8 @@ class Frame:
     approach: int
     steps: tuple
     tracks: tuple
+    lead: int
+    pad: int
 
 
 def frame(parameters):
@@ -100,17 +102,42 @@ def frame(parameters):
         raise RuleError(f"inner diameter {p.inner_diameter_um} um must be a multiple of 10 nm")
     track_list = tuple(octagon.tracks(inner_diameter // 2, p.turns, width, space))
 
-    # steps on the north side, from the P1 lead (index -1) to the underpass end (index turns - 1)
-    first = -kit.snap_down(p.turns * pitch // 2)
-    steps = tuple(first + index * pitch for index in range(p.turns + 1))
-    innermost = track_list[-1]
-    reach = steps[-1] + width // 2
-    if reach > innermost.half_side("inner"):
-        needed = kit.snap_up(2 * reach / (octagon.SQRT2 - 1) + 10)
+    # steps fanned along the north side, the last one at the east end of the innermost track;
+    # the P1 lead leaves the outermost track's north-west diagonal for the corner of the box
+    innermost, outermost = track_list[-1], track_list[0]
+    last = kit.snap_down(innermost.half_side("inner") - width // 2)
+    lead = kit.snap_down(outermost.outer - 2 * gap - width - outermost.outer_diagonal)
+    steps = (lead - width // 2,) + tuple(last - (p.turns - index) * pitch for index in range(1, p.turns + 1))
+    for index in range(1, p.turns + 1):
+        track = track_list[index] if index < p.turns else innermost
+        if steps[index] - width // 2 < -track.half_side("inner"):
+            needed = _least_inner_diameter(p.turns, width, space)
+            raise RuleError(
+                f"inner diameter {p.inner_diameter_um} um is too small for the steps on the north side; "
+                f"{p.turns} turns at {pitch / 1000:g} um pitch need at least {needed / 1000:g} um")
+    if steps[1] - width // 2 - lead < space:
         raise RuleError(
-            f"inner diameter {p.inner_diameter_um} um is too small for the steps and the underpass via "
-            f"on the north side; {p.turns} turns at {pitch / 1000:g} um pitch need at least {needed / 1000:g} um")
-    return Frame(width, space, pitch, lane, gap, via_length, gap, steps, track_list)
+            f"the P1 lead at {lead / 1000:g} um comes within {(steps[1] - width // 2 - lead) / 1000:g} um of the "
+            f"first step; the octagon is too small for {p.turns} turns at {pitch / 1000:g} um pitch")
+    # the P3 pad sits west of the P1 lead in the same corner, one space apart
+    pad = lead - width - space - width // 2
+    clear = outermost.outer - width - outermost.outer_diagonal - kit.snap_up(space * octagon.SQRT2)
+    if pad - width // 2 < -outermost.outer or pad + width // 2 > clear:
+        raise RuleError(f"the P1 lead and the P3 pad do not fit in the north-west corner of a "
+                        f"{2 * outermost.outer / 1000:g} um octagon")
+    return Frame(width, space, pitch, lane, gap, via_length, gap, steps, track_list, lead, pad)
+
+
+def _least_inner_diameter(turns, width, space):
+    # the smallest grid inner diameter whose north sides hold every step
+    for diameter in range(kit.snap_up(2 * width), 400000, 2 * kit.GRID_NM):
+        tracks = octagon.tracks(diameter // 2, turns, width, space)
+        last = kit.snap_down(tracks[-1].half_side("inner") - width // 2)
+        first = last - (turns - 1) * (width + space)
+        track = tracks[1] if turns > 1 else tracks[-1]
+        if first - width // 2 >= -track.half_side("inner"):
+            return diameter
+    raise RuleError(f"no inner diameter up to 400 um holds {turns} turns")
 
 
 def riser(centre, f, lower_metal, low=None, high=None):
@@ -140,6 +167,17 @@ def dropper(centre, f, lower_metal, low=None, high=None):
     return shapes
 
 
+def _lead_band(track, lead, turn_end):
+    # the north-west quarter of a track from a vertical cut on its diagonal at x = lead
+    outer = [(lead, track.outer_diagonal + lead), octagon.vertex(3, track.outer, track.outer_diagonal),
+             octagon.axis_point(4, turn_end, track.outer)]
+    inner = [(lead, track.inner_diagonal + lead), octagon.vertex(3, track.inner, track.inner_diagonal),
+             octagon.axis_point(4, turn_end, track.inner)]
+    if not -track.inner <= lead <= track.inner - track.inner_diagonal:
+        raise RuleError(f"the P1 lead at {lead / 1000:g} um does not cut the north-west diagonal of the outer track")
+    return outer + list(reversed(inner))
+
+
 def _layer_of(shape_layer):
     return kit.layer(shape_layer) if isinstance(shape_layer, str) else shape_layer
 
@@ -167,8 +205,12 @@ def coil_shapes(parameters, f=None):
     for index, track in enumerate(f.tracks):
         step_in, step_out = f.steps[index], f.steps[index + 1]
 
-        # upper half on TopMetal2, lower half on the lower metal
-        shapes.append((TOP_METAL, octagon.band(track, (2, step_in + half), (4, turn_end))))
+        # upper half on TopMetal2, lower half on the lower metal; the outermost track starts
+        # on its north-west diagonal, where the P1 lead joins it
+        if index == 0:
+            shapes.append((TOP_METAL, _lead_band(track, f.lead, turn_end)))
+        else:
+            shapes.append((TOP_METAL, octagon.band(track, (2, step_in + half), (4, turn_end))))
         shapes.append((lower, octagon.band(track, (4, -turn_end), (8, -turn_end))))
         shapes.append((TOP_METAL, octagon.band(track, (0, turn_end), (2, step_out - half))))
 
@@ -186,20 +228,22 @@ def coil_shapes(parameters, f=None):
             for layer, box in via_stack_shapes(p.underpass_metal, TOP_METAL, end_box):
                 add_box(layer, box)
 
-    # P1 lead, underpass and P3 riser
+    # P1 lead up from the north-west diagonal into the corner, the resistor marker across it
     outermost = f.tracks[0]
-    pad_low = outermost.outer + f.gap
-    pad_high = pad_low + f.width
-    top = pad_high + f.gap
-    lead, end = f.steps[0], f.steps[-1]
-    add_box(TOP_METAL, (lead - half, outermost.inner, lead + half, top))
-    add_box("marker", (lead - half, pad_low, lead + half, pad_high))
-    add_box(p.underpass_metal, (end - half, f.tracks[-1].inner, end + half, pad_high))
-    for layer, box in via_stack_shapes(p.underpass_metal, TOP_METAL, (end - half, pad_low, end + half, pad_high)):
-        add_box(layer, box)
-    add_box(TOP_METAL, (end - half, pad_low, end + half, top))
+    top = outermost.outer
+    add_box(TOP_METAL, (f.lead - f.width, outermost.inner_diagonal + f.lead, f.lead, top))
+    add_box("marker", (f.lead - f.width, top - f.gap - f.width, f.lead, top - f.gap))
 
-    labels = {"P1": (lead, top - f.gap // 2), "P3": (end, top - f.gap // 2)}
+    # underpass north under the turns, then west under the outermost track to the P3 pad in the corner,
+    # so that it runs with the turns and never against them
+    end = f.steps[-1]
+    add_box(p.underpass_metal, (end - half, f.tracks[-1].inner, end + half, top))
+    add_box(p.underpass_metal, (f.pad - half, top - f.width, end + half, top))
+    pad_box = (f.pad - half, top - f.width, f.pad + half, top)
+    for layer, box in via_stack_shapes(p.underpass_metal, TOP_METAL, pad_box):
+        add_box(layer, box)
+
+    labels = {"P1": (f.lead - half, top - f.gap // 2), "P3": (f.pad, top - half)}
     return shapes, labels
 
 

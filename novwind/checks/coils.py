@@ -8,6 +8,7 @@ from novwind import kit
 from novwind.checks.connectivity import extract_nets
 
 FST_COILS = (("P1", "P3"), ("P2", "P4"))
+TOP_METAL = "TopMetal2"
 
 # widest trace whose two sides are paired into a centreline
 WIDEST_TRACE_NM = 30000
@@ -59,7 +60,21 @@ class Recovery:
 
     @property
     def centre(self):
-        return (0.5 * (self.box.left + self.box.right) / 1000, 0.5 * (self.box.bottom + self.box.top) / 1000)
+        # the lower turn metal of both coils fills the octagon's rings and nothing else, so its box
+        # stays centred where a lead or a detour on the other metals makes the cell's box lopsided
+        area = {}
+        for coil in self.coils:
+            for metal, region in coil.polygons.items():
+                if metal in kit.METALS and metal != TOP_METAL:
+                    area[metal] = area.get(metal, 0) + region.area()
+        box = self.box
+        if area:
+            lower = max(area, key=lambda metal: (area[metal], metal))
+            box = db.Box()
+            for coil in self.coils:
+                if lower in coil.polygons:
+                    box += coil.polygons[lower].bbox()
+        return (0.5 * (box.left + box.right) / 1000, 0.5 * (box.bottom + box.top) / 1000)
 
 
 @dataclass

@@ -10,6 +10,8 @@ from novwind.checks import coils, direction
 CHORD_UM = 60.0
 # a via row holds the vias within this distance along the current
 ROW_UM = 0.3
+# a run within this angle of its octagon side follows the track
+ALONG_DEGREES = 5.0
 CENTRE_PASSES = 5
 
 
@@ -136,16 +138,45 @@ def _stack_at(stacks, lower, upper, x, y):
     raise DrawnError(f"no via array between {lower} and {upper} at ({x:.3f}, {y:.3f}) um")
 
 
-def _lead_span(classified):
-    # the winding runs from its first tangential run to its last one
-    tangential = [index for index, entry in enumerate(classified) if entry[4].sense != 0]
-    if not tangential:
+def _along_side(entry, centre):
+    # a run that follows its octagon side, within ALONG_DEGREES
+    metal, start, end, width, segment = entry
+    x = 0.5 * (start[0] + end[0]) - centre[0]
+    y = 0.5 * (start[1] + end[1]) - centre[1]
+    angle = round(math.atan2(y, x) / (math.pi / 4)) * (math.pi / 4)
+    length = math.hypot(end[0] - start[0], end[1] - start[1])
+    normal = ((end[0] - start[0]) * math.cos(angle) + (end[1] - start[1]) * math.sin(angle)) / length
+    return abs(normal) <= math.sin(math.radians(ALONG_DEGREES))
+
+
+def _turn_metals(entries, centre):
+    lengths = {}
+    for entry in entries:
+        if _along_side(entry, centre):
+            lengths[entry[0]] = lengths.get(entry[0], 0.0) + entry[4].length
+    ranked = sorted(lengths, key=lambda metal: (-lengths[metal], metal))
+    if len(ranked) < 2:
+        raise DrawnError("the coil does not follow its octagon on two metals")
+    return set(ranked[:2])
+
+
+def _track_runs(entries, centre):
+    # runs of the winding proper: on a turn metal and along the octagon
+    metals = _turn_metals(entries, centre)
+    return [index for index, entry in enumerate(entries) if entry[0] in metals and _along_side(entry, centre)]
+
+
+def _lead_span(entries, centre):
+    # the winding runs from its first run along a track to its last one; the rest are leads
+    tracked = _track_runs(entries, centre)
+    if not tracked:
         raise DrawnError("the coil has no run along its octagon")
-    return tangential[0], tangential[-1]
+    return tracked[0], tracked[-1]
 
 
-def _measure(entries, first, last):
-    winding = [entry for entry in entries[first:last + 1] if entry[4].sense != 0]
+def _measure(entries, centre, first, last):
+    tracked = set(_track_runs(entries, centre))
+    winding = [entry for index, entry in enumerate(entries) if index in tracked]
     weights = {}
     for metal, start, end, width, segment in winding:
         key = round(width, 3)
@@ -161,8 +192,9 @@ def _turns(entries, centre, first, last, away):
     # tracks crossed by a ray from the centre, pointing away from the ports
     count = 0
     ray = (centre[0] + 1e4 * away[0], centre[1] + 1e4 * away[1])
-    for metal, start, end, width, segment in entries[first:last + 1]:
-        if segment.sense != 0 and _segments_cross(centre, ray, start, end):
+    tracked = set(_track_runs(entries, centre))
+    for index, (metal, start, end, width, segment) in enumerate(entries):
+        if index in tracked and _segments_cross(centre, ray, start, end):
             count += 1
     return count
 
@@ -175,8 +207,8 @@ def _segments_cross(a, b, c, d):
 
 def _coil(coil, centre, away):
     entries = _runs(coil, centre)
-    first, last = _lead_span(entries)
-    track, outer, inner = _measure(entries, first, last)
+    first, last = _lead_span(entries, centre)
+    track, outer, inner = _measure(entries, centre, first, last)
     turns = _turns(entries, centre, first, last, away)
     if turns < 1:
         raise DrawnError(f"coil {coil.name}: no turn crosses the ray away from its ports")
@@ -239,11 +271,10 @@ def _winding_centre(coil_list, centre):
         xs, ys = [], []
         for coil in coil_list:
             entries = _runs(coil, centre)
-            first, last = _lead_span(entries)
-            for metal, start, end, width, segment in entries[first:last + 1]:
-                if segment.sense != 0:
-                    xs += [start[0], end[0]]
-                    ys += [start[1], end[1]]
+            for index in _track_runs(entries, centre):
+                metal, start, end, width, segment = entries[index]
+                xs += [start[0], end[0]]
+                ys += [start[1], end[1]]
         moved = (0.5 * (min(xs) + max(xs)), 0.5 * (min(ys) + max(ys)))
         if math.hypot(moved[0] - centre[0], moved[1] - centre[1]) < 1e-4:
             return moved

@@ -390,6 +390,35 @@ def _turn_metals(drawing):
     return top, lower
 
 
+@dataclass
+class Inductance:
+    corner: int
+    l_dc: list
+    l_lead: list
+    l_neumann: list
+    m: float
+    k: float
+
+    @property
+    def l_series(self):
+        return [dc + lead for dc, lead in zip(self.l_dc, self.l_lead)]
+
+
+def inductance(drawing, corner):
+    """L_DC, lead term, Neumann L and K of both coils at one stack corner, without the capacitances."""
+    if corner not in CORNER_FILES:
+        raise ModelError(f"corner must be -1, 0 or +1, not {corner!r}")
+    metals = stack.metal_stack(corner)
+    for coil in drawing.coils:
+        for name in {run.metal for run in coil.runs} | {array.lower for array in coil.stacks} | {array.upper for array in coil.stacks}:
+            if name not in metals:
+                raise ModelError(f"the {CORNER_FILES[corner]} stack has no {name}")
+    filaments = [segments(coil, metals) for coil in drawing.coils]
+    result = neumann.coupling(filaments[0][0], filaments[1][0], filaments[0][1], filaments[1][1])
+    return Inductance(corner, [wheeler(coil.turns, coil.outer_diameter, coil.inner_diameter) for coil in drawing.coils],
+                      [lead_inductance(*parts) for parts in filaments], [result.l1, result.l2], result.m, result.k)
+
+
 def build(drawing, corner):
     if corner not in CORNER_FILES:
         raise ModelError(f"corner must be -1, 0 or +1, not {corner!r}")

@@ -33,7 +33,7 @@ connected = true
 [[case]]
 name = "lead_longer_coil_1"
 check = "symmetry"
-edits = [{ kind = "add_box", layer = "TopMetal2", box = [-18.495, 87.98, -13.505, 88.98] },
+edits = [{ kind = "add_box", layer = "TopMetal2", box = [-46.725, 78.99, -41.735, 79.99] },
          { kind = "move_label", name = "P1", by = [0.0, 1.0] }]
 says = ["TopMetal2: centreline length differs by -1.000 um", "TopMetal2: coil P2-P4 is not coil P1-P3 turned"]
 connected = true
@@ -41,7 +41,7 @@ connected = true
 [[case]]
 name = "lead_longer_coil_2"
 check = "symmetry"
-edits = [{ kind = "add_box", layer = "TopMetal2", box = [13.505, -88.98, 18.495, -87.98] },
+edits = [{ kind = "add_box", layer = "TopMetal2", box = [41.735, -79.99, 46.725, -78.99] },
          { kind = "move_label", name = "P2", by = [0.0, -1.0] }]
 says = ["TopMetal2: centreline length differs by +1.000 um", "TopMetal2: coil P2-P4 is not coil P1-P3 turned"]
 connected = true
@@ -79,14 +79,14 @@ connected = true
 name = "labels_swapped_coil_1_symmetry"
 check = "symmetry"
 edits = [{ kind = "swap_labels", names = ["P1", "P3"] }]
-says = ["TopMetal2: port P2 at (16, -86.98) um is not port P1 turned 180 degrees"]
+says = ["TopMetal2: port P2 at (44.23, -77.99) um is not port P1 turned 180 degrees"]
 connected = true
 
 [[case]]
 name = "labels_swapped_coil_2_symmetry"
 check = "symmetry"
 edits = [{ kind = "swap_labels", names = ["P2", "P4"] }]
-says = ["TopMetal2: port P2 at (-16, -86.98) um is not port P1 turned 180 degrees"]
+says = ["TopMetal2: port P2 at (52.23, -76.495) um is not port P1 turned 180 degrees"]
 connected = true
 
 [[case]]
@@ -127,6 +127,6 @@ connected = true
 [[case]]
 name = "coil_cut_open"
 check = "direction"
-edits = [{ kind = "cut", layer = "TopMetal2", box = [-25.5, 70.0, -24.5, 82.0] }]
+edits = [{ kind = "cut", layer = "TopMetal2", box = [24.5, 72.5, 25.5, 80.0] }]
 says = ["coil P1-P3 is open: P3 does not lie on the net of P1"]
 connected = false

@@ -34,35 +34,48 @@ and the two exchange layers at the east and west crossings of every track. Coil 
 turned 180 degrees about the centre, so the two coils have the same length, the same via count
 on each via layer and the same surroundings.
 
-| port | coil | side | layer |
+| port | coil | place | layer |
 |---|---|---|---|
-| P1 | primary, outer end | north | TopMetal2 |
-| P3 | primary, inner end (through the underpass) | north | TopMetal2 |
-| P2 | secondary, outer end | south | TopMetal2 |
-| P4 | secondary, inner end (through the underpass) | south | TopMetal2 |
+| P1 | primary, outer end | north-west corner of the box | TopMetal2 |
+| P3 | primary, inner end (through the underpass) | north-west corner, west of P1 | TopMetal2 |
+| P2 | secondary, outer end | south-east corner | TopMetal2 |
+| P4 | secondary, inner end (through the underpass) | south-east corner, east of P2 | TopMetal2 |
 
-Both coils run inward in the same rotational sense from P1 and from P2. Coil 1 steps inward on
-TopMetal2 on the north side, coil 2 on the south side, where the other coil lies below on the
-lower metal. Each inner end leaves under the turns on TopMetal1 and rises to its port beside the
-outer end.
+Both coils run inward in the same rotational sense from P1 and from P2. Coil 1 is on TopMetal2
+in the north half and steps inward there, one pitch apart along the north side, with the last
+step at the east end of the innermost track. Its P1 lead leaves the outermost track's
+north-west diagonal straight up into the corner that the octagon leaves free in its square. Its
+inner end drops to TopMetal1 there, runs north under the turns and then west under the outermost
+track, with the turns and never against them, and rises to P3 in the same corner. The ports
+therefore add nothing to the box, which is the octagon's (the crossing lanes stand 0.5 um out of
+the east and west sides).
+
+The steps are fanned along the north side rather than spread over the whole north half. A step
+leaves its track empty between the step and the turn's start, and there coil 1's TopMetal2 no
+longer covers coil 2 below. Spread over 140 degrees, that costs about 0.03 in k at the thick
+corner (`studies/step_spread.py`, recorded in `studies/step_spread.txt`: 0.7267 fanned against
+0.6941 spread for 5 turns at 80 um inner diameter, on ideal centrelines). Set against the east
+end of the innermost track instead of the middle, the fan needs an inner diameter of 54 um for
+4 turns and 66 um for 5, where the first drawing needed 108.6 um for 5.
 
 The crossing cell splits a track into an outer and an inner lane of 2 um with 2 um between. One
 coil rises through a via stack in one lane while the other drops in the other lane, and every
 metal between is landed. The cell needs a track pitch of 8 um. The parameters live in
-`designs/fst.toml`:
+`designs/fst.toml`, written by the least-area search below:
 
 | parameter | value | note |
 |---|---|---|
-| turns | 4 | per coil |
+| turns | 5 | per coil |
 | width_um | 4.99 | 4.992 um on 45-degree sides, so TM2.bR (lines wider than 5 um) never applies |
 | space_um | 3.01 | pitch 8.0 um for the crossing cell |
-| inner_diameter_um | 100.0 | across flats; set by the steps and the underpass via |
+| inner_diameter_um | 79.0 | across flats |
 | lower_metal | Metal5 | chosen on the Neumann coupling (see below) |
 | underpass_metal | TopMetal1 | |
 | crossing_vias | 3 | TopVia2 per lane |
 
 Edges at 45 degrees come from offset lines snapped outward to the 5 nm grid, so a 45-degree
-width or space is never under the axis-aligned one. Via stacks sit on axis-aligned sides only.
+width or space is never under the axis-aligned one. The via stacks of the turns sit on
+axis-aligned sides only. The port pads' stacks sit in the corners, off the tracks.
 
 The lower metal is Metal5, not the Metal3 first planned. A Neumann sum over the ideal centre
 lines of both coils at each stack corner (the run of `studies/coupling_neumann.py` recorded in
@@ -74,31 +87,39 @@ lines of both coils at each stack corner (the run of `studies/coupling_neumann.p
 | Metal4 | 0.745 | 0.699 | 0.817 | 3.14 |
 | Metal5 | 0.770 | 0.726 | 0.827 | 3.14 |
 
-For the tracks that `designs/fst.toml` draws (Metal5, d_avg 129 um), the same run gives
-k = 0.725 and L1 = 3.04 nH at the thick corner, and k = 0.768 and L1 = 3.07 nH nominal.
-
 The closed form 0.9 - d_s/d_avg of the transformer paper overstates k at every corner, because
 the centre planes of the two turn metals lie further apart than the track pitch allows for, so it
-is printed beside and never used. On the drawn coil the Neumann sum tells a different story from
-the ideal centre lines above. Summed over both coils' recovered centrelines with their lanes, leads
-and underpasses, and with every crossing via stack as vertical filaments between the metal
-mid-planes, the drawn coil gives (run: `make model` on `designs/fst.toml` as committed with this
-text, 2026-12-25):
+is printed beside and never used. The model sums both coils' recovered centrelines with their
+lanes, leads and underpasses, and every crossing via stack as vertical filaments between the
+metal mid-planes. The via stacks, each about 9.5 um tall at the thick corner and 4 um from a
+stack of the other coil that carries current the other way, cost about 0.02 in k. On the first
+drawing (4 turns, ports outside the box) that left the magnetic K at 0.694 at the thick corner,
+under 0.7, as the third design review had found (0.695, finding R1). On the drawing of
+`designs/fst.toml` (run: `make model`, 2026-12-25, recorded in `doc/fst_model.md`):
 
-| stack corner | k with the via stacks | k without them | closed form |
+| stack corner | K with the via stacks | K without them | closed form |
 |---|---|---|---|
-| nominal | 0.743 | 0.757 | 0.843 |
-| thin | 0.776 | 0.787 | 0.853 |
-| thick | 0.694 | 0.715 | 0.826 |
+| nominal | 0.7666 | 0.7819 | 0.8363 |
+| thin | 0.7974 | 0.8084 | 0.8476 |
+| thick | 0.7202 | 0.7433 | 0.8178 |
 
-The via stacks, each about 9.5 um tall at the thick corner and 4 um from a stack of the other coil
-that carries current the other way, cost 0.02 in k. The magnetic coupling of four turns on Metal5
-is therefore under 0.7 at the thick corner, as the third design review found (0.695, finding R1).
-The coupling row itself reads k from Z-parameters at 1 GHz, which also holds the capacitance
-between the coils, and that lifts it to 0.7006 (see the table below). The row is met by 0.0006,
-a margin that rests on the model's coil-to-coil capacitance. With that capacitance scaled to
-Magic's the bench reads 0.7003, so the row still holds, but the redesign with more turns is
-what gives it margin.
+### Least-area search
+
+`make search` (`python3 -m novwind.search`, outside `make test`) searches whole turn counts from
+3 to 7 and each lower metal (Metal3, Metal4, Metal5). For each pair it minimises the box over the
+track width (scipy's bounded scalar search, 2 to 4.99 um, the space keeping the pitch at 8 um),
+and for each width it finds the least inner diameter on a 1 um grid by bisection. Every
+candidate is drawn by the generator and read back from its GDS as the checks read it, and it
+must meet the design margins at the thick corner, where k is lowest: Neumann K >= 0.72 with the
+via stacks, L >= 2.6 nH by Wheeler and by the Neumann sum, and a box within 180 x 180 um. The best
+point of each pair is then modelled and extracted at all three corners, where SRF >= 6.5 GHz
+joins the margins, and the point with the least box is stepped outward by 1 um until its drawing
+meets every margin at every corner. Only then is it written to `designs/fst.toml`, with the
+table of the run in `designs/fst_search.txt`. The run of 2026-12-25 judged 201 candidates in
+148 s on one core and chose 5 turns on Metal5 at 79 um, a 153.99 x 152.98 um box against the
+first drawing's 158.99 x 175.96 um. Four turns on Metal5 meet the margins at 106 um in a
+164.99 x 163.98 um box, and six turns on Metal4 or Metal5 do so in a box of 163.5 um or more.
+Metal3 meets K >= 0.72 at no turn count within 180 um.
 
 ### Specification
 
@@ -106,22 +127,27 @@ what gives it margin.
 thick stack corners. The `rf` bench (`python3 -m novwind.model.bench build/gds/fst.gds`, the
 corner from `SIGNOFF_STACK`) builds the model of the GDS at that corner's stack, extracts it as
 below, and prints Magic's capacitance from the pex netlist beside the model's. Run of 2026-12-25
-(`signoff run signoff/fst.toml`, verdict SIGNOFF OPEN, open only on the `fst:lvs:fst` tool row):
+(`signoff run signoff/fst.toml` on `designs/fst.toml`, verdict SIGNOFF OPEN, open only on the
+`fst:lvs:fst` tool row, 17 s):
 
 | row | limit | nominal | thin | thick | worst margin |
 |---|---|---|---|---|---|
-| l_primary, l_secondary (nH) | >= 2.5 | 3.021 | 2.995 | 3.035 | 0.495 at thin |
+| l_primary, l_secondary (nH) | >= 2.5 | 3.664 | 3.622 | 3.686 | 1.122 at thin |
 | l_mismatch (%) | <= 1 | 0.000 | 0.000 | 0.000 | 1.000 |
 | rdc_mismatch (%) | <= 1 | 0.000 | 0.000 | 0.000 | 1.000 |
-| coupling | >= 0.7 | 0.7587 | 0.8100 | 0.7006 | 0.0006 at thick |
-| srf_primary, srf_secondary (GHz) | >= 6 | 23.06 | 21.57 | 24.95 | 15.57 at thin |
-| width, height (um) | <= 180 | 158.99, 175.96 | | | 4.04 (height) |
-| q_primary, q_secondary (stretch) | >= 6 | 4.22 | 3.39 | 5.24 | missed by 2.61 at thin |
-| l_per_area (stretch, pH/um2) | >= 0.115 | 0.1080 | 0.1071 | 0.1085 | missed by 0.0079 at thin |
+| coupling | >= 0.7 | 0.7880 | 0.8438 | 0.7297 | 0.0297 at thick |
+| srf_primary, srf_secondary (GHz) | >= 6 | 13.25 | 12.29 | 14.47 | 6.29 at thin |
+| width, height (um) | <= 180 | 153.99, 152.98 | | | 26.01 (width) |
+| q_primary, q_secondary (stretch) | >= 6 | 3.39 | 2.60 | 4.35 | missed by 3.40 at thin |
+| l_per_area (stretch, pH/um2) | >= 0.115 | 0.1556 | 0.1538 | 0.1565 | met, 0.0388 at thin |
 
-Both coils give the same figures at every corner, each from its own polygons. The faults check
-holds a second entry for the thinner secondary underpass, which the rdc_mismatch row catches
-(4.9 to 6.6 % across the corners).
+Both coils give the same figures at every corner, each from its own polygons. The coupling row
+reads k from Z-parameters at 1 GHz, which also holds the capacitance between the coils. The
+magnetic K under it is 0.7202 at the thick corner, and with the model's coil-to-coil capacitance
+scaled to Magic's the bench reads the same 0.7297 there. The faults check holds a second entry
+for the thinner secondary underpass, which the rdc_mismatch row catches (7.6 to 8.1 % across the
+corners). The least area costs quality factor: the peak Q is 2.60 at the thin corner, where R_DC
+is 40.3 ohm per coil and 15.1 ohm of it lies in the crossing via arrays.
 
 ## fst model
 
@@ -154,19 +180,21 @@ coils give the same figures):
 
 | figure | nominal | thin | thick |
 |---|---|---|---|
-| L_DC, Wheeler (nH) | 3.023 | 3.023 | 3.023 |
-| lead and underpass term (nH) | 0.023 | 0.023 | 0.024 |
-| Neumann L (nH) | 3.070 | 3.083 | 3.049 |
-| Neumann M (nH) | 2.281 | 2.393 | 2.116 |
-| R_DC (ohm) | 24.98 | 34.33 | 18.01 |
-| R_DC in the via arrays (ohm) | 6.42 | 12.30 | 2.92 |
-| C between the coils (fF) | 117.1 | 131.3 | 102.2 |
-| C from each coil to substrate (fF) | 61.8 | 69.8 | 53.3 |
+| L_DC, Wheeler (nH) | 3.627 | 3.627 | 3.627 |
+| lead and underpass term (nH) | 0.069 | 0.069 | 0.069 |
+| Neumann L (nH) | 3.840 | 3.858 | 3.812 |
+| Neumann M (nH) | 2.944 | 3.077 | 2.745 |
+| R_DC (ohm) | 29.11 | 40.28 | 20.86 |
+| R_DC in the via arrays (ohm) | 7.88 | 15.10 | 3.58 |
+| C between the coils (fF) | 149.6 | 167.9 | 130.6 |
+| C from each coil to substrate (fF) | 69.9 | 79.1 | 60.0 |
 
-Magic's extraction of the same GDS reads 96.8 fF between the coils and 104.0 and 104.2 fF from
-the coils to substrate, so the model holds 1.21 times Magic's coil-to-coil capacitance and 0.59
+Magic's extraction of the same GDS reads 131.0 fF between the coils and 118.5 and 118.9 fF from
+the coils to substrate, so the model holds 1.14 times Magic's coil-to-coil capacitance and 0.59
 times its substrate capacitance at the nominal corner. The ratio is printed, not bounded. The via
-arrays of the crossings carry a quarter of R_DC at the nominal corner and a third at the thin one.
+arrays of the crossings carry a quarter of R_DC at the nominal corner and more than a third at
+the thin one. The Neumann L lies 4 % over the series L, because the underpass runs 70 um under
+the outermost track with the turns and adds its mutual inductance, which Wheeler does not see.
 
 Two second opinions are checked on every run of the command, and the command writes no subcircuit
 when either fails. The Neumann L of each coil must lie within 15 % of its series L, which a factor
@@ -200,16 +228,15 @@ recorded in that report:
 
 | figure | nominal | thin | thick |
 |---|---|---|---|
-| L at 1 GHz, each coil (nH) | 3.021 | 2.995 | 3.035 |
-| k at 1 GHz | 0.759 | 0.810 | 0.701 |
-| SRF, each coil (GHz) | 23.1 | 21.6 | 25.0 |
-| peak Q, each coil | 4.22 | 3.39 | 5.24 |
+| L at 1 GHz, each coil (nH) | 3.664 | 3.622 | 3.686 |
+| k at 1 GHz | 0.788 | 0.844 | 0.730 |
+| SRF, each coil (GHz) | 13.3 | 12.3 | 14.5 |
+| peak Q, each coil | 3.39 | 2.60 | 4.35 |
 
 The capacitance between the coils adds to Im Z21 at 1 GHz, so the extracted k lies above the
-magnetic K of the subcircuit (0.694 at the thick corner). The margin of 0.0006 over 0.7 there
-therefore rests on the model's coil-to-coil capacitance, which is 1.06 times Magic's at that
-corner. The SRF comes from six lumped substrate blocks behind the paper's R_sub, and the model's
-capacitance to substrate is about 0.6 of Magic's, so the SRF is read high rather than low.
+magnetic K of the subcircuit (0.7202 at the thick corner). The SRF comes from six lumped
+substrate blocks behind the paper's R_sub, and the model's capacitance to substrate is about 0.6
+of Magic's, so the SRF is read high rather than low.
 
 The paper's published coil (inner diameter 100 um, 6 um track, 160 um outer diameter), drawn on
 the project's octagon tracks and modelled on the paper's 0.13 um technology table, gives 3.01 nH
@@ -220,7 +247,7 @@ Table II computes 2.999 nH and measures 2.933 nH). The Neumann k is 0.855 beside
 
 | test | what is missed |
 |---|---|
-| `test_low_frequency_inductance_at_the_thin_corner` | At low frequency Im(1/Y11) / (2 pi f) tends to L - R^2 C, and R is highest at the thin corner, so the subcircuit's L at 0.1 GHz reads 2.1 % under its series L, past the 2 % bound. Without capacitors the same extraction gives the series L at every corner. |
+| `test_low_frequency_inductance_at_the_thin_corner` | At low frequency Im(1/Y11) / (2 pi f) tends to L - R^2 C, and R is highest at the thin corner, so the subcircuit's L at 0.1 GHz reads 2.4 % under its series L on the 4-turn drawing of the tests, past the 2 % bound (3.1 % on `designs/fst.toml`, in `doc/fst_model.md`). Without capacitors the same extraction gives the series L at every corner. |
 
 ## Checks
 
@@ -279,7 +306,7 @@ project. The copy is rebuilt, and the named check must fail on it with a fixed m
 | underpass_thinner_rdc | the same copy | the rdc_mismatch row through the rf bench |
 
 The patch `tests/faults/secondary_lead_longer.patch`, which draws coil 2's outer lead 80 um
-longer, is applied by `tests/test_bench.py` rather than by signoff. The rf bench reads 1.73 %
+longer, is applied by `tests/test_bench.py` rather than by signoff. The rf bench reads 1.90 %
 of L mismatch on that copy at the nominal corner and the symmetry check fails it too.
 
 Both of the last two copies keep exactly two nets and leave the other coil unchanged

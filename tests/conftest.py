@@ -117,3 +117,15 @@ def patched_layout(patch, tmp_path):
         pytest.fail(f"the copy patched with {patch.name} does not build (exit {built.returncode}):\n"
                     f"{built.stdout[-2000:]}{built.stderr[-2000:]}")
     return gds
+
+
+def without_key(monkeypatch, module, name, key):
+    """Patch module.name to return its dictionary less one key, as a kit with a value missing."""
+    real = getattr(module, name)
+
+    def patched(*args, **kwargs):
+        values = dict(real(*args, **kwargs))
+        del values[key]
+        return values
+
+    monkeypatch.setattr(module, name, patched)

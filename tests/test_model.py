@@ -4,6 +4,7 @@ import re
 
 import pytest
 
+from conftest import without_key
 from layout_edits import edited_copy
 from novwind.model import drawn, fst, spice, stack, subckt
 
@@ -287,14 +288,7 @@ def test_command_refuses_a_garbled_layout(garbled_gds, tmp_path, capsys):
 
 
 def test_command_refuses_a_missing_stack_value(fst_gds, tmp_path, capsys, monkeypatch):
-    real = stack.via_resistance
-
-    def without_topvia1(corner, pdk_root=None):
-        values = dict(real(corner, pdk_root))
-        del values["TopVia1"]
-        return values
-
-    monkeypatch.setattr(stack, "via_resistance", without_topvia1)
+    without_key(monkeypatch, stack, "via_resistance", "TopVia1")
     status, output = run_main([str(fst_gds), "--out", str(tmp_path / "model")], capsys)
     assert status == 1 and "model: FAIL" in output and "TopVia1" in output
     assert_nothing_written(tmp_path / "model")

@@ -1,9 +1,8 @@
-import dataclasses
-
 import pytest
 
+from conftest import without_key
 from novwind import search
-from novwind.model import fst, stack
+from novwind.model import stack
 
 MET = dict(box=(150.0, 150.0), k=0.73, l_min=3.0, srf=10.0)
 
@@ -58,13 +57,6 @@ def test_candidate_whose_steps_do_not_fit_is_noted(tmp_path):
 
 
 def test_stack_with_a_metal_missing_fails(tmp_path, monkeypatch, capsys):
-    real = stack.metal_stack
-
-    def without_metal5(corner, pdk_root=None):
-        metals = dict(real(corner, pdk_root))
-        del metals["Metal5"]
-        return metals
-
-    monkeypatch.setattr(stack, "metal_stack", without_metal5)
+    without_key(monkeypatch, stack, "metal_stack", "Metal5")
     assert search.main(["--turns", "5", "--lower", "Metal5"]) == 1
     assert "stack has no Metal5" in capsys.readouterr().err

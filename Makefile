@@ -1,23 +1,32 @@
 PYTHON ?= python3
 SOURCES := $(shell find novwind -name '*.py') pyproject.toml
-LAYOUTS = build/gds/fst.gds build/gds/fst_crossing_2.gds build/gds/fst_crossing_4.gds
+DESIGNS = fst fst_q
+LAYOUTS = $(DESIGNS:%=build/gds/%.gds) build/gds/fst_crossing_2.gds build/gds/fst_crossing_4.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FST_CHECKS = connectivity symmetry direction rules
 
-.PHONY: all deps test pytest checks lvs-kit signoff model search clean
+.PHONY: all deps test pytest checks lvs-kit signoff model search search-q clean
 
 all: $(LAYOUTS)
 
 deps: build/deps.stamp
 
-build/deps.stamp: pyproject.toml
+build/deps.stamp: pyproject.toml setup.py
 	mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore \
 	    $$($(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
+	# the novwind command; pip cannot make an editable install here without the wheel package,
+	# which the project does not import, so setuptools' develop mode installs it
+	PYTHONWARNINGS=ignore $(PYTHON) setup.py --quiet develop --no-deps
+	# pyenv puts new commands on the path only through its shims
+	if command -v pyenv >/dev/null; then pyenv rehash; fi
 	touch $@
 
 build/gds/fst.gds: designs/fst.toml $(SOURCES) build/deps.stamp
 	$(PYTHON) -m novwind.blocks.fst designs/fst.toml $@
+
+build/gds/fst_q.gds: designs/fst_q.toml $(SOURCES) build/deps.stamp
+	$(PYTHON) -m novwind.blocks.fst designs/fst_q.toml $@
 
 build/gds/fst_crossing_%.gds: designs/fst.toml $(SOURCES) build/deps.stamp
 	$(PYTHON) -m novwind.blocks.fst designs/fst.toml $@ --crossing $*
@@ -28,12 +37,15 @@ test: all
 pytest: all
 	$(PYTHON) -m pytest -q
 
-checks: build/gds/fst.gds
-	status=0; for check in $(FST_CHECKS); do \
-	    echo "$$check on fst:"; $(PYTHON) -m novwind.checks.$$check build/gds/fst.gds || status=1; echo; done; exit $$status
+checks: $(DESIGNS:%=build/gds/%.gds)
+	status=0; for design in $(DESIGNS); do for check in $(FST_CHECKS); do \
+	    echo "$$check on $$design:"; $(PYTHON) -m novwind.checks.$$check build/gds/$$design.gds || status=1; echo; \
+	    done; done; exit $$status
 
-lvs-kit: build/gds/fst.gds
-	$(PYTHON) -m novwind.checks.kit_lvs build/gds/fst.gds cells/fst.cdl build/lvs/fst
+lvs-kit: $(DESIGNS:%=build/gds/%.gds)
+	status=0; for design in $(DESIGNS); do \
+	    $(PYTHON) -m novwind.checks.kit_lvs build/gds/$$design.gds cells/$$design.cdl build/lvs/$$design || status=1; \
+	    done; exit $$status
 
 # Magic's netlist from signoff's pex check is the capacitance comparison
 model: build/gds/fst.gds
@@ -44,6 +56,10 @@ model: build/gds/fst.gds
 # the least-area point under the design margins, written to the design with its candidate table
 search: build/deps.stamp
 	$(PYTHON) -m novwind.search --design designs/fst.toml --table designs/fst_search.txt
+
+# the point of highest peak Q under the same margins, a second signed-off design
+search-q: build/deps.stamp
+	$(PYTHON) -m novwind.search --objective q --design designs/fst_q.toml --table designs/fst_q_search.txt
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -1,4 +1,5 @@
 import argparse
+import datetime
 import tomllib
 from dataclasses import dataclass, fields
 from pathlib import Path
@@ -13,6 +14,9 @@ from novwind.kit import RuleError
 TOP_METAL = "TopMetal2"
 LOWER_METALS = ("Metal3", "Metal4", "Metal5")
 PORTS = ("P1", "P2", "P3", "P4")
+MAX_TURNS = 10
+# a fixed library date keeps the GDS the same bytes for the same parameters
+GDS_DATE = datetime.datetime(2000, 1, 1)
 
 
 @dataclass(frozen=True)
@@ -54,8 +58,8 @@ class Frame:
 
 def frame(parameters):
     p = parameters
-    if not isinstance(p.turns, int) or p.turns < 1:
-        raise RuleError(f"turns must be a whole number of at least 1, not {p.turns!r}")
+    if not isinstance(p.turns, int) or not 1 <= p.turns <= MAX_TURNS:
+        raise RuleError(f"turns must be a whole number from 1 to {MAX_TURNS}, not {p.turns!r}")
     if p.lower_metal not in LOWER_METALS:
         raise RuleError(
             f"lower turn metal {p.lower_metal} is not one of {', '.join(LOWER_METALS)}; "
@@ -313,7 +317,7 @@ def write_gds(cell, path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
+    library.write_gds(str(path), timestamp=GDS_DATE)
 
 
 def main(argv=None):

@@ -115,11 +115,64 @@ via stacks, L >= 2.6 nH by Wheeler and by the Neumann sum, and a box within 180 
 point of each pair is then modelled and extracted at all three corners, where SRF >= 6.5 GHz
 joins the margins, and the point with the least box is stepped outward by 1 um until its drawing
 meets every margin at every corner. Only then is it written to `designs/fst.toml`, with the
-table of the run in `designs/fst_search.txt`. The run of 2026-12-25 judged 201 candidates in
-148 s on one core and chose 5 turns on Metal5 at 79 um, a 153.99 x 152.98 um box against the
+table of the run in `designs/fst_search.txt`. Its run of 2026-12-25 07:10 UTC judged 201 candidates in
+160 s on one core and chose 5 turns on Metal5 at 79 um, a 153.99 x 152.98 um box against the
 first drawing's 158.99 x 175.96 um. Four turns on Metal5 meet the margins at 106 um in a
 164.99 x 163.98 um box, and six turns on Metal4 or Metal5 do so in a box of 163.5 um or more.
 Metal3 meets K >= 0.72 at no turn count within 180 um.
+
+### The command
+
+`make` installs the `novwind` command (`novwind.cli`). It draws a transformer from parameters
+or from a design file and writes the GDS, the subcircuit of each stack corner, the Touchstone
+files of each corner's three two-ports and a short report into the folder named by `--out`:
+
+    novwind fst --turns 5 --width 4.99 --space 3.01 --inner 79 --lower Metal5 --out build/fst5
+    novwind fst --design designs/fst.toml --out build/fst5
+
+`--kit` names the kit (ihp-sg13g2, the default and the only one) and `PDK_ROOT` locates it. The
+first command prints a line for each step and then the report (run of 2026-12-25):
+
+    fst: 5 turns of 4.99 um at 3.01 um, inner diameter 79 um, Metal5 under TopMetal2
+    box 153.99 x 152.98 um
+    corner      L nH       k  R_DC ohm  SRF GHz  peak Q
+    nominal    3.664  0.7880     29.11    13.25    3.39
+    thin       3.622  0.8438     40.28    12.29    2.60
+    thick      3.686  0.7297     20.86    14.47    4.35
+    L, SRF and peak Q of the weaker coil, R_DC of the larger, k from Z at 1 GHz
+
+Every output is made in a scratch folder and copied into `--out` only when all of them are made.
+A width or space under a rule, a value off the grid, an unknown metal, a pitch under 8 um, an
+inner diameter too small for the steps, a turn count outside 1 to 10, a missing kit and an
+unknown kit name each end the command with one line naming the rule or value, and nothing is
+written. The same parameters give the same bytes on every run, because the GDS carries a fixed
+library date.
+
+`make` installs the command with setuptools' develop mode. pip cannot make an editable install
+on this machine without the wheel package, which the project does not import.
+
+### Quality-factor point
+
+`make search-q` runs the search with the worst corner's peak Q as the objective under the same
+margins, each turn count from 3 to 6 on Metal5 with the area point's track and with 6, 8 and
+10 um tracks at the 5 um space that TM2.bR asks, each at the largest inner diameter that fits.
+It wrote `designs/fst_q.toml` and `designs/fst_q_search.txt`. `make` builds it as
+`build/gds/fst_q.gds`, and `signoff/fst_q.toml` signs it off against the same locked limits
+(run of 2026-12-25, `signoff run signoff/fst_q.toml`, verdict SIGNOFF OPEN, open only on the
+`fst_q:lvs:fst` tool row):
+
+| figure | least area (`designs/fst.toml`) | highest Q (`designs/fst_q.toml`) |
+|---|---|---|
+| turns, track, space, inner diameter | 5, 4.99 um, 3.01 um, 79 um | 4, 6 um, 5 um, 99 um |
+| box (um) | 153.99 x 152.98 | 180.00 x 177.00 |
+| L at 1 GHz, worst corner (nH) | 3.622 | 2.967 |
+| k at 1 GHz, thick corner | 0.7297 | 0.7451 |
+| SRF, thin corner (GHz) | 12.29 | 12.21 |
+| peak Q, thin / nominal / thick | 2.60 / 3.39 / 4.35 | 2.96 / 3.74 / 4.68 |
+| l_per_area, worst corner (pH/um2) | 0.1538 | 0.0931 |
+
+The Q point buys 0.36 of peak Q at the thin corner for 35 % more area, and it stays far from the
+stretch row's 6. Its box width sits exactly on the 180 um row.
 
 ### Specification
 

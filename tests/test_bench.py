@@ -125,3 +125,17 @@ def test_thinner_secondary_underpass_fails_rdc_mismatch(capsys, monkeypatch, tmp
     status, values, out, err = run_bench(gds, "-1", capsys, monkeypatch, tmp_path)
     assert status == 0, err
     assert values["rdc_mismatch_pct"] > 1.0
+
+
+@pytest.mark.parametrize("case, substrate", [("magic_fst.spice", (112.0, 200.0)),
+                                             ("magic_fst_swapped.spice", (200.0, 112.0))])
+def test_capacitance_scaled_to_magic_takes_its_totals(fst_gds, case, substrate):
+    from novwind.model import drawn, fst, magic
+
+    model = fst.build(drawn.read(fst_gds), stack.NOMINAL)
+    extracted = magic.read(CASES / case)
+    scaled = bench.scaled_to(model, extracted, ("coils", "substrate"))
+    assert scaled.coil_to_coil() == pytest.approx(extracted.coils, rel=1e-9)
+    assert [scaled.coil_to_substrate(index) for index in (0, 1)] == pytest.approx(list(substrate), rel=1e-9)
+    only_coils = bench.scaled_to(model, extracted, ("coils",))
+    assert only_coils.coil_to_substrate(0) == pytest.approx(model.coil_to_substrate(0), rel=1e-12)

@@ -37,16 +37,31 @@ def figures(model, extracted, drawing):
     return {name: values[name] for name in order}
 
 
+def scaled_to(model, extracted, kinds):
+    """The model with the named kinds of capacitor scaled to Magic's totals."""
+    scales = {"coils": extracted.coils / model.coil_to_coil()}
+    for index in range(len(model.coils)):
+        scales[("substrate", index)] = extracted.substrate[index] / model.coil_to_substrate(index)
+    capacitors = []
+    for capacitor in model.capacitors:
+        key = capacitor.kind if capacitor.kind == "coils" else (capacitor.kind, capacitor.coils[0])
+        scale = scales.get(key, 1.0) if capacitor.kind in kinds else 1.0
+        capacitors.append(dataclasses.replace(capacitor, plate=capacitor.plate * scale,
+                                              fringe=capacitor.fringe * scale))
+    return dataclasses.replace(model, capacitors=capacitors)
+
+
 def capacitance_lines(model, netlist, folder):
     extracted = magic.read(netlist)
-    scale = extracted.coils / model.coil_to_coil()
-    scaled = dataclasses.replace(model, capacitors=[
-        dataclasses.replace(c, plate=c.plate * scale, fringe=c.fringe * scale) if c.kind == "coils" else c
-        for c in model.capacitors])
     path = Path(folder) / f"fst_{model.corner_name}_magic_coupling.sp"
-    path.write_text(subckt.emit(scaled))
+    path.write_text(subckt.emit(scaled_to(model, extracted, ("coils",))))
     k, _, _ = twoport.coupling(path, Path(folder) / "magic_coupling")
+    path = Path(folder) / f"fst_{model.corner_name}_magic_all.sp"
+    path.write_text(subckt.emit(scaled_to(model, extracted, ("coils", "substrate"))))
+    resonances = [twoport.coil(path, kind, Path(folder) / f"magic_{kind}")[0].srf_ghz for kind in ("pri", "sec")]
     lines = [f"# k at 1 GHz with the capacitance between the coils scaled to Magic's: {k:.4f}",
+             f"# SRF with every coil-to-coil and coil-to-substrate capacitance scaled to Magic's: "
+             f"{resonances[0]:.2f} and {resonances[1]:.2f} GHz",
              f"# Magic's extraction: {extracted.coils:.2f} fF between the coils, model {model.coil_to_coil():.2f} fF, "
              f"ratio {model.coil_to_coil() / extracted.coils:.3f}"]
     for index, coil in enumerate(model.coils):

@@ -212,7 +212,10 @@ the ports P1 P2 P3 P4 SUB, with P1 and P2 the dotted ends.
 
 Each coil is read from its own polygons through the coil recovery of the checks. Its turn count
 is the number of tracks that a ray from the centre crosses on the side away from its ports, and
-its outer and inner diameters are those of its tracks. The parts of the model are:
+its outer and inner diameters are those of its tracks. Its leads are the runs before its first
+run along the octagon on a turn metal and after its last one, with the via arrays among them. The
+centre is that of the windings, so a lead that sticks out of the box cannot move it. The parts
+of the model are:
 
 | part | how it is made |
 |---|---|
@@ -287,9 +290,11 @@ recorded in that report:
 | peak Q, each coil | 3.39 | 2.60 | 4.35 |
 
 The capacitance between the coils adds to Im Z21 at 1 GHz, so the extracted k lies above the
-magnetic K of the subcircuit (0.7202 at the thick corner). The SRF comes from six lumped
-substrate blocks behind the paper's R_sub, and the model's capacitance to substrate is about 0.6
-of Magic's, so the SRF is read high rather than low.
+magnetic K of the subcircuit (0.7202 at the thick corner). The model's capacitance to substrate
+is about 0.6 of Magic's, but it sits behind the paper's R_sub in six lumped substrate blocks and
+loads the coil little. With every coil-to-coil and coil-to-substrate capacitance scaled to
+Magic's totals, the rf bench reads an SRF of 13.57 GHz at the thin corner against the model's
+12.29 GHz, because Magic reads less capacitance between the coils, which dominates.
 
 The paper's published coil (inner diameter 100 um, 6 um track, 160 um outer diameter), drawn on
 the project's octagon tracks and modelled on the paper's 0.13 um technology table, gives 3.01 nH
@@ -317,7 +322,7 @@ the corners of such a link. The generator's own segment list is never read.
 | check | what it reads | fails when |
 |---|---|---|
 | `novwind.checks.connectivity` | the nets of the GDS | the nets are not exactly {P1, P3} and {P2, P4} |
-| `novwind.checks.symmetry` | each coil's own net and centreline | coil 2 is not coil 1 turned 180 degrees about the cell centre on any layer (XOR), the centreline length on a metal differs by more than 5 nm, a via count differs, a port does not land on its partner, or a coil is open |
+| `novwind.checks.symmetry` | each coil's own net and centreline | coil 2 is not coil 1 turned 180 degrees about the octagon's centre on any layer (XOR), the centreline length on a metal differs by more than 5 nm, a via count differs, a port does not land on its partner, or a coil is open |
 | `novwind.checks.direction` | each coil's centreline, walked from its first port | a segment turns against its coil's sense, the two coils turn opposite ways, or a coil runs outward from its first port |
 | `novwind.checks.rules` | the metal layers of the GDS | a wide-line space rule is broken (see below) |
 | `novwind.checks.kit_lvs` | the kit's KLayout LVS deck on the GDS and `cells/fst.cdl` | the deck's verdict line is not a match |
@@ -329,9 +334,11 @@ ending in PASS or FAIL, and exits non-zero on a failure. `make checks` runs the 
 on `build/gds/fst.gds`, and `make test` runs `make checks` between pytest and the kit LVS run.
 
 The direction check takes the sense of a segment from the cross product of its midpoint (about
-the cell centre) and its direction. A segment within 5 degrees of the normal of the octagon side
-nearest its midpoint is radial and carries no sense, which is how the steps, the leads, the
-underpass and the lane jogs run. The sense of a coil is the one that most of its length takes.
+the octagon's centre) and its direction. A segment within 5 degrees of the normal of the octagon
+side nearest its midpoint is radial and carries no sense, which is how the steps, the underpass's
+northward leg and the lane jogs run. The P1 lead and the underpass's westward leg carry the
+coil's own sense. The sense of a coil is the one that most of its length takes. The centre is
+that of the lower turn metal's box, which a lead or a detour on another metal cannot shift.
 
 The rule script measures the wide-line spaces of the kit's layout rules, with every value read
 from the DRC deck's rule table:

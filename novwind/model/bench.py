@@ -6,24 +6,18 @@ from pathlib import Path
 
 from novwind.model import drawn, fst, magic, subckt, twoport
 
-STACKS = {"0": 0, "-1": -1, "1": 1, "+1": 1}
-
 
 def corner_from_environment():
     text = os.environ.get("SIGNOFF_STACK")
     if text is None:
         raise fst.ModelError("SIGNOFF_STACK is not set; it names the stack corner (0 nominal, -1 thin, +1 thick)")
-    text = text.strip()
     try:
-        return STACKS[text]
-    except KeyError:
-        try:
-            value = float(text)
-        except ValueError:
-            value = None
-        if value in (0.0, -1.0, 1.0):
-            return int(value)
-        raise fst.ModelError(f"SIGNOFF_STACK is {text!r}, not 0, -1 or +1") from None
+        value = float(text)
+    except ValueError:
+        value = None
+    if value not in (-1.0, 0.0, 1.0):
+        raise fst.ModelError(f"SIGNOFF_STACK is {text.strip()!r}, not 0, -1 or +1")
+    return int(value)
 
 
 def figures(model, extracted, drawing):

@@ -53,6 +53,7 @@ class DrawnCoil:
     outer_diameter: float
     inner_diameter: float
     track_width: float
+    turn_metals: tuple
     polygons: dict = field(repr=False)
 
     @property
@@ -232,7 +233,8 @@ def _coil(coil, centre, away):
         stacks.append(Stack(array.via, low, high, _rows(array, along), len(array.vias),
                             kit.METALS.index(layer_b) > kit.METALS.index(layer_a),
                             not first < walked <= last))
-    return DrawnCoil(coil.first, coil.second, runs, stacks, turns, outer, inner, track, coil.polygons)
+    metals = tuple(sorted(_turn_metals(entries, centre), key=kit.METALS.index, reverse=True))
+    return DrawnCoil(coil.first, coil.second, runs, stacks, turns, outer, inner, track, metals, coil.polygons)
 
 
 def _current_direction(path, point):

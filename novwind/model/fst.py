@@ -378,16 +378,11 @@ def substrate_network(drawing, metals, lower):
 # the model at one corner
 
 def _turn_metals(drawing):
-    lengths = {}
-    for coil in drawing.coils:
-        for run in coil.runs:
-            if not run.lead:
-                lengths[run.metal] = lengths.get(run.metal, 0.0) + run.length
-    ranked = sorted(lengths, key=lambda metal: -lengths[metal])
-    if len(ranked) < 2:
-        raise ModelError("the winding does not use two metals")
-    top, lower = sorted(ranked[:2], key=kit.METALS.index, reverse=True)
-    return top, lower
+    # both coils wind on the same two metals, TopMetal2 first
+    found = {coil.turn_metals for coil in drawing.coils}
+    if len(found) != 1:
+        raise ModelError(f"the coils wind on different metals: {', '.join(' and '.join(pair) for pair in sorted(found))}")
+    return found.pop()
 
 
 @dataclass
@@ -422,34 +417,28 @@ def inductance(drawing, corner):
 def build(drawing, corner):
     if corner not in CORNER_FILES:
         raise ModelError(f"corner must be -1, 0 or +1, not {corner!r}")
+    with_stacks = inductance(drawing, corner)
     metals = stack.metal_stack(corner)
     vias = stack.via_resistance(corner)
     top, lower = _turn_metals(drawing)
     for coil in drawing.coils:
-        for run in coil.runs:
-            if run.metal not in metals:
-                raise ModelError(f"the {CORNER_FILES[corner]} stack has no {run.metal}")
         for array in coil.stacks:
             if array.via not in vias:
                 raise ModelError(f"the {CORNER_FILES[corner]} stack gives no resistance per via for {array.via}")
 
-    filaments = [segments(coil, metals) for coil in drawing.coils]
-    with_stacks = neumann.coupling(filaments[0][0], filaments[1][0], filaments[0][1], filaments[1][1])
     bare = [segments(coil, metals, with_stacks=False) for coil in drawing.coils]
     without = neumann.coupling(bare[0][0], bare[1][0], bare[0][1], bare[1][1])
     offset = metals[top].middle - metals[lower].middle
 
     coils = []
-    for coil, (parts, shares, leads) in zip(drawing.coils, filaments):
+    for index, coil in enumerate(drawing.coils):
         r_metal, r_via = resistance(coil, metals, vias)
         area = ring_area(coil.outer_diameter, coil.inner_diameter)
         c_ox = stack.area_capacitance(0.0, metals[lower].bottom.value, corner).value / 1000 * area / 2
         coils.append(CoilModel(
             coil.name, (coil.first, coil.second), coil.turns, coil.outer_diameter, coil.inner_diameter,
-            wheeler(coil.turns, coil.outer_diameter, coil.inner_diameter), lead_inductance(parts, shares, leads),
-            0.0, r_metal, r_via, paper_resistance(coil, metals, vias, top, lower), c_ox))
-    coils[0].l_neumann = with_stacks.l1
-    coils[1].l_neumann = with_stacks.l2
+            with_stacks.l_dc[index], with_stacks.l_lead[index], with_stacks.l_neumann[index], r_metal, r_via,
+            paper_resistance(coil, metals, vias, top, lower), c_ox))
 
     average = sum(coil.average_diameter for coil in drawing.coils) / 2
     capacitors = coil_capacitors(drawing, metals, corner) + substrate_capacitors(drawing, metals, corner)

@@ -5,7 +5,7 @@ LAYOUTS = $(DESIGNS:%=build/gds/%.gds) build/gds/fst_crossing_2.gds build/gds/fs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FST_CHECKS = connectivity symmetry direction rules
 
-.PHONY: all deps test pytest checks lvs-kit signoff model search search-q clean
+.PHONY: all deps test pytest checks esd-checks lvs-kit signoff model search search-q netlists esd-studies clean
 
 all: $(LAYOUTS)
 
@@ -32,7 +32,7 @@ build/gds/fst_crossing_%.gds: designs/fst.toml $(SOURCES) build/deps.stamp
 	$(PYTHON) -m novwind.blocks.fst designs/fst.toml $@ --crossing $*
 
 test: all
-	$(MAKE) --no-print-directory -k pytest checks lvs-kit signoff
+	$(MAKE) --no-print-directory -k pytest checks esd-checks lvs-kit signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q
@@ -41,6 +41,13 @@ checks: $(DESIGNS:%=build/gds/%.gds)
 	status=0; for design in $(DESIGNS); do for check in $(FST_CHECKS); do \
 	    echo "$$check on $$design:"; $(PYTHON) -m novwind.checks.$$check build/gds/$$design.gds || status=1; echo; \
 	    done; done; exit $$status
+
+# the pad's 1 A event at the slow corner, and its hand figures beside the benches
+esd-checks: build/deps.stamp
+	status=0; \
+	$(PYTHON) -m novwind.checks.esd cells/esd_pad.spice || status=1; echo; \
+	$(PYTHON) -m novwind.esd_hand designs/esd_pad.toml cells/esd_pad.spice || status=1; \
+	exit $$status
 
 lvs-kit: $(DESIGNS:%=build/gds/%.gds)
 	status=0; for design in $(DESIGNS); do \
@@ -60,6 +67,14 @@ search: build/deps.stamp
 # the point of highest peak Q under the same margins, a second signed-off design
 search-q: build/deps.stamp
 	$(PYTHON) -m novwind.search --objective q --design designs/fst_q.toml --table designs/fst_q_search.txt
+
+# the committed schematic of the pad, from its design file
+netlists: build/deps.stamp
+	$(PYTHON) cells/esd_pad_spice.py designs/esd_pad.toml cells/esd_pad.spice
+
+# the studies behind designs/esd_pad.toml, each writing its table beside itself
+esd-studies: build/deps.stamp
+	for study in diodes units clamp timer budget kit; do $(PYTHON) studies/esd_pad_$$study.py || exit 1; done
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

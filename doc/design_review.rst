@@ -2,14 +2,16 @@ Design review
 =============
 
 The plan of novwind was reviewed once before any design work, for ordinary operation, for
-limits and errors, and for budgets. A second review of the plan followed later, and a third
-worked the drawn transformer through the changed plan. This table keeps every finding of all three, with the case that fails, how serious it is, what was done about
+limits and errors, and for budgets. A second review of the plan followed later, a third
+worked the drawn transformer through the changed plan, and a fourth built the ESD pad's timer,
+chain and clamp at schematic level. This table keeps every finding of all four, with the case that fails, how serious it is, what was done about
 it and the test or run that now covers it. Where the part a finding concerns is not drawn or
 written yet, the row says so and the part stands on ``signoff/pending``.
 
-Only fst (the transformer), its geometry checks, its subcircuit model per stack corner, the
-two-port extraction, the rf bench and the least-area search are built so far. esd_pad, cal_mux
-and the views are not.
+fst (the transformer), its geometry checks, its subcircuit model per stack corner, the
+two-port extraction, the rf bench and the least-area search are built. esd_pad is designed and
+signed off on its schematic, and its layout is not drawn yet. cal_mux and the views are not
+built.
 
 First review
 ------------
@@ -63,26 +65,36 @@ First review
    * - O4
      - ESD diodes sized for 1 A need 35 to 44 pF, about 100 times the pad budget.
      - high
-     - Not built yet (esd_pad). The diodes will be sized from the capacitance budget.
-     - ``esd_pad:*`` on the pending list.
+     - The pad uses the kit's ESD diode units, whose model conducts forward at about 8.3 and
+       5.7 ohm a unit, sized from the capacitance budget at ss: four diodevdd_2kv and two
+       diodevss_2kv units (227.5 fF at ss). The antenna diodes read kilovolts at a quarter
+       ampere, outside the range their model was fitted on, so they were not used.
+     - ``studies/esd_pad_diodes.txt``, ``studies/esd_pad_units.txt``, the c_pad row in
+       ``signoff run signoff/esd_pad.toml`` and the junction-sum second opinion in
+       ``make esd-checks``.
    * - O5
      - The clamp's RC window had no width, so the spread of rppd and cap_cmim always misses
        it.
      - high
-     - Not built yet (esd_pad). The locked limits now hold the ramp_trigger row.
-     - ``esd_pad:*`` on the pending list.
+     - The locked limits hold the ramp_trigger row. The timer is 1.07 us at ff, -40 C, bcs and
+       1.64 us at ss, 125 C, wcs, and the chain holds the clamp off on the ramp (finding F1).
+     - ``studies/esd_pad_timer.txt``, the ramp_trigger row in ``signoff run
+       signoff/esd_pad.toml`` (met on the schematic at tt, ss and ff).
    * - L1
      - A configuration with only stretch rows cannot pass signoff's spec check.
      - high
      - Binding rows were added to the locked limits of esd_pad and cal_mux. For fst, the run
        shows the spec check working with its binding rows (width and height pass).
-     - ``signoff run signoff/fst.toml``. esd_pad and cal_mux wait (``esd_pad:*``,
-       ``cal_mux:*``).
+     - ``signoff run signoff/fst.toml``, and ``signoff run signoff/esd_pad.toml``, whose spec
+       check runs with its two binding rows. cal_mux waits (``cal_mux:*``).
    * - L2
      - A fault judged by a stretch row never turns an item from pass to fail.
      - high
-     - Not built yet. clamp_narrow will be a command fault running an own esd check.
-     - ``missing:esd_pad:fault/clamp_narrow``.
+     - clamp_narrow is a command fault. ``tests/faults/clamp_narrow.patch`` cuts the clamp to
+       1.6 mm, and the own esd check (``novwind.checks.esd``) fails it with "pad voltage over
+       6 V" (7.2 V at ss).
+     - Fault ``clamp_narrow`` in ``signoff run signoff/esd_pad.toml``, and the patched copy in
+       ``tests/test_esd_pad.py``.
    * - L3
      - A pending row keyed by corner covers no item, so the run fails.
      - high
@@ -131,8 +143,12 @@ First review
    * - B2
      - A clamp sized from on-resistance is about 3.7 times too narrow, because it saturates.
      - high
-     - Not built yet (esd_pad).
-     - ``esd_pad:*``.
+     - The clamp is sized from its saturation current with the gate at the rail: 4.8 mm holds
+       the rail at 2.27 V and the pad at 5.31 V at ss, 125 C, wcs, and 1.45 mm lets the pad
+       reach 7.49 V. The esd bench prints the rail beside the pad, and the own esd check fails a
+       rail over 5.3 V, read from the process specification.
+     - ``studies/esd_pad_clamp.txt``, ``make esd-checks``, the v_pad_pos row in ``signoff run
+       signoff/esd_pad.toml``.
    * - B3
      - The mux's R_on peaks near 2.0 V rather than at mid-rail, and the width that meets
        50 ohm puts about 1.4 pF on IN_A.
@@ -142,8 +158,8 @@ First review
    * - B4
      - The clamp-width fault was missing (as L2).
      - medium
-     - Not built yet, as L2.
-     - ``missing:esd_pad:fault/clamp_narrow``.
+     - As L2.
+     - As L2.
 
 Second review
 -------------
@@ -250,3 +266,47 @@ Third review
        at the thick corner across Metal3 to Metal5, and the refusal of the schematic before
        any extraction is compared.
      - The README's fst and Checks sections, ``signoff/pending``.
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - With a plain chain (10/20, 40/80, 200/400 um) and RC 1.67 us at wcs and 125 C, the clamp
+       drew 4.3 mA on the 20 us power-up ramp at ss, because the timer node lags VDD by about
+       0.25 V. The ff, 125 C, 3.0 V crossing failed at every passive corner.
+     - high
+     - The first inverter is skewed to its nmos (40/10 um) and a 20 kohm rppd holds the clamp
+       gate at VSS. With ten timer segments (1.07 to 1.64 us) the ramp reads 0.0012 mA at ss
+       and 0.0046 mA at the crossing. The plain chain reads 5.17 mA at ss on the same timer,
+       which reproduces the finding. The gate still stays within 47 mV of the rail during the
+       1 A event at ff, -40 C, bcs.
+     - ``studies/esd_pad_timer.txt`` (the crossing and the gate), the ramp_trigger row in
+       ``signoff run signoff/esd_pad.toml``.
+   * - F2
+     - At ss the supply is 3.0 V while the c_pad row sweeps PAD to 3.3 V, so the VDD diodes
+       are forward-biased, and four units a side read 266 fF, which leaves under 20 fF for the
+       pad metal and the routing.
+     - medium
+     - c_pad is budgeted at ss with PAD at 3.3 V. The pad takes four VDD units and two VSS
+       units, 227.5 fF at ss, with v_pad_neg at 3.92 to 4.00 V. Four a side read 266.3 fF in
+       the same study.
+     - ``studies/esd_pad_units.txt``, the c_pad row in ``signoff run signoff/esd_pad.toml``.
+   * - F3
+     - A 3 mm clamp at ss, 125 C leaves 89 mV of margin under 6 V, less than one square of
+       Metal1 in the 1 A path.
+     - medium
+     - The clamp is 4.8 mm, 0.687 V under 6 V at ss, 125 C, wcs. A written budget of 0.15 ohm
+       from the pad to the diodes, 0.20 ohm from the diodes to the clamp and 0.15 ohm from the
+       clamp to VSS reads 5.84 V. The layout draws to it, and the pad is measured on its
+       extraction in the next issues.
+     - ``studies/esd_pad_budget.txt``, ``doc/esd_pad.md``; ``missing:esd_pad:pex`` until the
+       pad is drawn.

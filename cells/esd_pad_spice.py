@@ -1,0 +1,30 @@
+"""Write the esd_pad subcircuit from its design file.
+
+    python3 cells/esd_pad_spice.py designs/esd_pad.toml cells/esd_pad.spice
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from novwind import kit
+from novwind.blocks import esd_pad
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the esd_pad subcircuit from its design file")
+    parser.add_argument("design", type=Path)
+    parser.add_argument("output", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        text = esd_pad.netlist(esd_pad.read(args.design), args.design.as_posix())
+    except (esd_pad.DesignError, kit.KitError) as error:
+        print(f"esd_pad_spice: {error}", file=sys.stderr)
+        return 2
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    args.output.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

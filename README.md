@@ -5,13 +5,14 @@ transformer (fst), an ESD-protected RF pad (esd_pad) and a 2:1 calibration mux (
 blocks are built from a small set of layout primitives (via stacks, octagonal spiral segments,
 guard rings, diode and MOS finger arrays), so a coil or a pad is regenerated rather than redrawn.
 
-Only fst is drawn so far. Every part of the specification that is not built or not met yet is a
-row of `signoff/pending`.
+fst is drawn and signed off. esd_pad is designed at transistor level and signed off on its
+schematic until it is drawn, and cal_mux is not built yet. Every part of the specification that is
+not built or not met yet is a row of `signoff/pending`.
 
 ## Set-up
 
     make         # installs the Python packages, builds every layout into build/
-    make test    # pytest, the kit LVS run on fst, and signoff run on every block
+    make test    # pytest, the own checks, the kit LVS run on fst, and signoff run on every block
 
 Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and the `klayout` binary on
 the path. `make` installs the packages listed in `pyproject.toml` into the Python that runs it
@@ -202,6 +203,23 @@ for the thinner secondary underpass, which the rdc_mismatch row catches (7.6 to 
 corners). The least area costs quality factor: the peak Q is 2.60 at the thin corner, where R_DC
 is 40.3 ohm per coil and 15.1 ohm of it lies in the crossing via arrays.
 
+## esd_pad
+
+The ESD-protected RF pad puts four diodevdd_2kv units from PAD to VDD and two diodevss_2kv units
+from VSS to PAD, and clamps VDD to VSS with a 4.8 mm sg13_hv_nmos that an RC timer and three
+sg13_hv inverters turn on during a fast event. `designs/esd_pad.toml` holds its parameters, and
+`cells/esd_pad_spice.py` writes `cells/esd_pad.spice` from them (`make netlists`). The circuit, its
+benches in `benches/esd_pad/`, the studies that sized it and its figures at every corner are in
+`doc/esd_pad.md`.
+
+`signoff run signoff/esd_pad.toml` measures every row at tt, ss and ff on the schematic, because
+the pad is not drawn yet, and ends SIGNOFF OPEN with both binding rows met on the schematic. The
+own esd check (`python3 -m novwind.checks.esd cells/esd_pad.spice`) runs the esd bench at ss and
+fails when the pad passes 6 V or the rail passes 5.3 V, the minimum drain breakdown of the
+sg13_hv_nmos in section 2.4 of the SG13G2 Process Specification, which the check reads from the
+kit. `python3 -m novwind.esd_hand designs/esd_pad.toml cells/esd_pad.spice` sets hand figures and
+a charge-ramp run beside the benches. `make test` runs both (`make esd-checks`).
+
 ## fst model
 
 `make model` writes one ngspice subcircuit per stack corner, `build/model/fst_nominal.sp`,
@@ -326,10 +344,11 @@ the corners of such a link. The generator's own segment list is never read.
 | `novwind.checks.direction` | each coil's centreline, walked from its first port | a segment turns against its coil's sense, the two coils turn opposite ways, or a coil runs outward from its first port |
 | `novwind.checks.rules` | the metal layers of the GDS | a wide-line space rule is broken (see below) |
 | `novwind.checks.kit_lvs` | the kit's KLayout LVS deck on the GDS and `cells/fst.cdl` | the deck's verdict line is not a match |
+| `novwind.checks.esd` | the esd bench on a pad netlist at ss | v_pad_pos_v passes 6 V or v_rail_peak_v passes 5.3 V |
 | kit DRC | the crossing cell alone at 2 and 4 tracks | the kit's deck reports anything |
 | `signoff run signoff/fst.toml` | kit DRC, LVS, extraction, the specification rows, the faults | see `signoff help` |
 
-Each own check runs as `python3 -m novwind.checks.NAME GDS`, prints its table and a last line
+Each own check of a layout runs as `python3 -m novwind.checks.NAME GDS` (the esd check takes a netlist), prints its table and a last line
 ending in PASS or FAIL, and exits non-zero on a failure. `make checks` runs the four own checks
 on `build/gds/fst.gds`, and `make test` runs `make checks` between pytest and the kit LVS run.
 
@@ -364,6 +383,7 @@ project. The copy is rebuilt, and the named check must fail on it with a fixed m
 | reverse_quadrant | coil 1's north-east quarter of the outer track fed from its north end by a TopMetal2 detour round the outside, with a TopMetal1 return to the step, so it carries current clockwise | direction |
 | underpass_thinner | coil 2's underpass on Metal4 instead of TopMetal1, its inner stack on a TopMetal2 tab inside the innermost track, clear of coil 1's Metal5 | symmetry |
 | underpass_thinner_rdc | the same copy | the rdc_mismatch row through the rf bench |
+| clamp_narrow | the pad's clamp with 4 units instead of 12 (1.6 mm), so +1 A drives the pad to 7.2 V at ss | the own esd check (`pad voltage over 6 V`) |
 
 The patch `tests/faults/secondary_lead_longer.patch`, which draws coil 2's outer lead 80 um
 longer, is applied by `tests/test_bench.py` rather than by signoff. The rf bench reads 1.90 %
@@ -387,8 +407,9 @@ status 0 on a mismatch, so `novwind.checks.kit_lvs` judges only by the deck's ve
 |---|---|
 | novwind/ | the library: kit facts, geometry primitives, blocks, checks, models |
 | designs/ | the parameter set of each block |
-| cells/ | schematics of each block for LVS |
+| cells/ | schematics of each block, and the script that writes the pad's from its design |
+| benches/ | the ngspice benches that signoff runs on each block |
 | signoff/ | sign-off configurations, the locked specification and the pending list |
 | tests/ | pytest; deliberate test bugs in tests/faults/, test inputs in tests/cases/ |
-| studies/ | design studies that chose a parameter |
-| doc/ | the project's review table |
+| studies/ | design studies that chose a parameter, each with its table |
+| doc/ | the review table, the fst model report and the pad's design report |

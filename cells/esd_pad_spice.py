@@ -7,8 +7,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from novwind import kit
-from novwind.blocks import esd_pad
+# the project's own novwind, not whichever checkout was installed last
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from novwind import kit  # noqa: E402
+from novwind.blocks import esd_pad  # noqa: E402
 
 
 def main(argv=None):

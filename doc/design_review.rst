@@ -70,8 +70,8 @@ First review
        diodevss_2kv units (227.5 fF at ss). The antenna diodes read kilovolts at a quarter
        ampere, outside the range their model was fitted on, so they were not used.
      - ``studies/esd_pad_diodes.txt``, ``studies/esd_pad_units.txt``, the c_pad row in
-       ``signoff run signoff/esd_pad.toml`` and the junction-sum second opinion in
-       ``make esd-checks``.
+       ``signoff run signoff/esd_pad.toml``, the junction-sum second opinion in
+       ``make esd-checks`` and ``test_swapped_diodes_disagree``.
    * - O5
      - The clamp's RC window had no width, so the spread of rppd and cap_cmim always misses
        it.
@@ -94,7 +94,7 @@ First review
        1.6 mm, and the own esd check (``novwind.checks.esd``) fails it with "pad voltage over
        6 V" (7.2 V at ss).
      - Fault ``clamp_narrow`` in ``signoff run signoff/esd_pad.toml``, and the patched copy in
-       ``tests/test_esd_pad.py``.
+       ``test_fault_fails_the_check`` in ``tests/test_esd_sim.py``.
    * - L3
      - A pending row keyed by corner covers no item, so the run fails.
      - high

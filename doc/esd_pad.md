@@ -65,13 +65,14 @@ The benches are plain ngspice decks in `benches/esd_pad/`. Each instantiates `es
 
 The ramp figure is the whole current drawn from the supply, so it bounds the clamp's drain
 current from above. It also holds the current that charges the rail's own capacitance, so it
-overstates the clamp's drain current by that much. The leakage row runs the dc bench at its own 85 C and 3.3 V, where the
-supply and the high pad level are both 3.3 V. The ac bench keeps its pad sweep at 3.3 V at every
-corner, so at ss (3.0 V supply) the VDD diodes are 0.3 V forward at the top of the sweep.
+overstates the clamp's drain current by that much. The leakage row runs the dc bench at its own
+85 C and 3.3 V, where the supply and the high pad level are both 3.3 V. The ac bench keeps its
+pad sweep at 3.3 V at every corner, so at ss (3.0 V supply) the VDD diodes are 0.3 V forward at
+the top of the sweep.
 
 ## Specification on the schematic
 
-`signoff run signoff/esd_pad.toml` on `cells/esd_pad.spice` as committed (2026-12-25, 09:52 UTC,
+`signoff run signoff/esd_pad.toml` on `cells/esd_pad.spice` as committed (2026-12-25, 09:46 UTC,
 verdict SIGNOFF OPEN, every row measured on the schematic because the pad is not drawn yet):
 
 | row | kind | limit | tt | ss | ff | worst margin |
@@ -123,8 +124,8 @@ units.
 
 ### Diode units a side
 
-The VDD units set v_pad_pos and the VSS units set v_pad_neg, and each unit adds about 24 fF at
-ss with PAD at 3.3 V, where the VDD diodes are forward-biased (`studies/esd_pad_units.txt`, run
+The VDD units set v_pad_pos and the VSS units set v_pad_neg. At ss with PAD at 3.3 V, where
+the VDD diodes are forward-biased, each VDD unit adds about 47 fF and each VSS unit about 19 fF (`studies/esd_pad_units.txt`, run
 of 09:30 UTC):
 
 | VDD units | VSS units | c_pad at ss (fF) | v_pad_pos at ss (V) | v_pad_neg at ss (V) | v_pad_neg at ff (V) |
@@ -185,7 +186,7 @@ hold the ramp further, but their RC falls to 0.85 us at the low corner, under te
 event, and twelve segments fire at the ff, 125 C, 3.0 V crossing. The pad takes ten. The gate
 stays within 47 mV of the rail from 2 to 100 ns of the event at ff, -40 C, bcs (gate/rail at
 least 0.957), because the last inverter alone drives it, and it passes 1 V 1.6 ns into the
-event, when the rail itself has only just reached 1 V.
+event, when the rail, past its first spike, is itself only about 1.05 V.
 
 ### Resistance budget of the 1 A path
 
@@ -220,16 +221,35 @@ clamps to the rails and a secondary rppd and diode stage, and it has no rail cla
 which the kit places in its IO supply pad. Each 1 A event was therefore also run with the kit's
 sg13g2_IOPadIOVdd on the same rails.
 
-KIT_TABLE
+Run of 2026-12-25, 09:30 to 09:45 UTC. Each esd run stopped at the study's limit of 900 s, and
+the figures it had printed by then are shown. "stalled" marks an event that had not finished.
+
+| figure | esd_pad, tt | kit pad, tt | esd_pad, ss | kit pad, ss |
+|---|---|---|---|---|
+| v_pad_pos_v (V) | 5.054 | 79.1 alone, 17.8 with the supply pad | 5.313 | 9.63 alone, stalled with the supply pad |
+| v_rail_peak_v (V) | 2.772 | 78.9 alone, 6.86 with the supply pad | 3.058 | 9.57 alone |
+| v_pad_neg_v (V) | 3.970 | 20.5 alone, stalled with the supply pad | 3.921 | 20.4 alone |
+| i_ramp_peak_ma (mA) | 0.0023 | not reached | 0.0012 | not reached |
+| i_leak_na at 85 C, 3.3 V (nA) | 0.0133 | 4.40 | 0.0133 | 4.35 |
+| i_vdd_ua (uA) | 0.00046 | 0.00008 | 0.0568 | 0.0037 |
+| c_pad_ff (fF) | 160.3 | 243.2 | 227.5 | 373.9 |
+
+Alone, the kit pad lets the open rail charge with the pad, because nothing clamps it, so its
++1 A figures are the rail's. With the supply pad's clamp the rail holds at 6.86 V, over the
+5.3 V breakdown, and the pad reads 17.8 V through the antenna diodes' series resistance. Its
+negative event and its ramp did not finish in either form, so they stand unmeasured. The kit pad
+leaks at the nanoampere level, and it loads the RF line with 1.5 to 1.6 times the capacitance of
+esd_pad.
 
 ## Second opinions
 
 `python3 -m novwind.esd_hand designs/esd_pad.toml cells/esd_pad.spice` sets three figures beside
-the benches at tt and fails when one differs by more than 3 %. A factor of 2, or VSS units on the
-VDD side (12 % on the pad voltage), fails it. Run of 2026-12-25 (`make esd-checks`):
+the benches at tt and fails when one differs by more than 3 %. A factor of 2 fails it, and so do
+VSS units in place of the VDD units (32 % on c_pad and 61 % on the pad voltage in
+`test_swapped_diodes_disagree`). Run of 2026-12-25 (`make esd-checks`):
 
 | figure | second opinion | bench | difference |
 |---|---|---|---|
 | c_pad at PAD 3.3 V | 160.6 fF, the junction sum 4 x 35 um2 x 0.8716 fF/um2 at zero bias plus 2 x 35 um2 x 0.942 fF/um2 at 3.3 V reverse | 160.3 fF | 0.19 % |
 | c_pad at PAD 3.28 V | 159.1 fF, charge.sp | 160.3 fF | 0.76 % |
-| v_pad_pos | 5.007 V, the clamp alone at 1 A with gate at drain (1.943 V) plus one diodevdd unit's drop at 0.25 A by hand from its model card (3.064 V) | 5.054 V | 0.93 % |
+| v_pad_pos | 5.028 V, the clamp alone at 1 A with gate at drain (1.943 V) plus one diodevdd unit's drop at 0.25 A by hand from its model card with its knee current (3.085 V) | 5.054 V | 0.51 % |

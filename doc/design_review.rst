@@ -286,7 +286,7 @@ Fourth review
      - high
      - The first inverter is skewed to its nmos (40/10 um) and a 20 kohm rppd holds the clamp
        gate at VSS. With ten timer segments (1.07 to 1.64 us) the ramp reads 0.0012 mA at ss
-       and 0.0046 mA at the crossing. The plain chain reads 5.17 mA at ss on the same timer,
+       and 0.0046 mA at the crossing. The plain chain reads 5.18 mA at ss on the same timer,
        which reproduces the finding. The gate still stays within 47 mV of the rail during the
        1 A event at ff, -40 C, bcs.
      - ``studies/esd_pad_timer.txt`` (the crossing and the gate), the ramp_trigger row in

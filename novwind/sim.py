@@ -104,31 +104,43 @@ def compose(deck, corner, cells, params=None):
     return "\n".join(lines) + "\n" + body
 
 
-def run(deck, corner, cells, folder, name="bench", params=None, limit_s=RUN_LIMIT_S):
-    """Run a bench deck at one corner in its own folder; returns its figures."""
+def batch(deck, folder, name, suffix="sp", limit_s=RUN_LIMIT_S, errors=ERRORS, environment=None):
+    """Run a whole deck in ngspice's batch mode in its own folder, one thread; returns what it printed."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not installed")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for path in cells:
-        if not Path(path).is_file():
-            raise SimulationError(f"{path}: no such netlist")
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / f"{name}.sp").write_text(compose(deck, corner, cells, params))
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
+    (folder / f"{name}.{suffix}").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", **(environment or {}))
     try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", f"{name}.{suffix}"], cwd=folder, capture_output=True, text=True,
                               timeout=limit_s, env=environment)
     except subprocess.TimeoutExpired as error:
         # keep what it printed before the stop, so that a study can say how far it came
         partial = error.stdout.decode(errors="replace") if isinstance(error.stdout, bytes) else error.stdout or ""
-        (folder / f"{name}.out").write_text(partial)
-        raise SimulationError(f"ngspice ran past {limit_s} s on {name} at {corner.name}") from None
+        (folder / f"{name}.log").write_text(partial)
+        raise SimulationError(f"ngspice ran past {limit_s} s on {name}") from None
     output = done.stdout + done.stderr
-    (folder / f"{name}.out").write_text(output)
-    if done.returncode != 0 or ERRORS.search(output):
-        reason = next((line for line in output.splitlines() if ERRORS.search(line)), f"exit {done.returncode}")
-        raise SimulationError(f"ngspice failed on {name} at {corner.name}: {reason.strip()}")
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode != 0 or errors.search(output):
+        reason = next((line for line in output.splitlines() if errors.search(line)), f"exit {done.returncode}")
+        raise SimulationError(f"ngspice failed on {name}: {reason.strip()}")
+    return output
+
+
+def run(deck, corner, cells, folder, name="bench", params=None, limit_s=RUN_LIMIT_S):
+    """Run a bench deck at one corner in its own folder; returns its figures."""
+    folder = Path(folder)
+    for path in cells:
+        if not Path(path).is_file():
+            raise SimulationError(f"{path}: no such netlist")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    try:
+        output = batch(compose(deck, corner, cells, params), folder, name, limit_s=limit_s,
+                       environment={"SPICE_USERINIT_DIR": str(folder.resolve())})
+    except SimulationError as error:
+        raise SimulationError(f"{error} at {corner.name}") from None
     return figures(output)
 
 

@@ -22,7 +22,7 @@ def _one(job):
     try:
         return label, corner.name, sim.run(deck, corner, cells, folder, Path(bench).stem, params, LIMIT_S), ""
     except sim.SimulationError as error:
-        seen = (folder / f"{Path(bench).stem}.out")
+        seen = folder / f"{Path(bench).stem}.log"
         partial = {}
         if seen.exists():
             for line in seen.read_text().splitlines():

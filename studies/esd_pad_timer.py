@@ -40,6 +40,12 @@ def timer_rc_us(design, corner):
     return resistance * capacitance * 1e6
 
 
+def with_ammeter(text):
+    """The pad with a 0 V source in series with the clamp drains, which reads their current."""
+    text = re.sub(r"(?m)^(XMC\d+) VDD ", r"\1 clamp_drain ", text)
+    return text.replace(".ends esd_pad", "Vclamp VDD clamp_drain 0\n.ends esd_pad")
+
+
 def main():
     known = runs.corners()
     base = runs.design()
@@ -49,19 +55,23 @@ def main():
             table = runs.variant(base, **changes, **{"timer.resistor_segments": segments})
             text = runs.netlist(table)
             points.append((segments, label, table))
-            jobs += [(text, "esd.sp", known["ss_wcs"], [], None), (text, "esd.sp", known["ff_hot_low"], [], None),
+            jobs += [(with_ammeter(text), "ramp.sp", known["ss_wcs"], [], None),
+                     (with_ammeter(text), "ramp.sp", known["ff_hot_low"], [], None),
                      (text, "gate.sp", known["ff_cold_bcs"], [], None)]
     results = runs.run_all(jobs)
     low, high = known["ff_cold_bcs"], known["ss_wcs"]
     lines = [runs.stamp("esd_pad_timer.py") + ": timer RC and inverter chain against the clamp",
              "current on the 20 us supply ramp at ss, 125 C, wcs and at ff, 125 C, 3.0 V, wcs, and the clamp gate",
              "during the +1 A event at ff, -40 C, bcs (least gate/rail ratio and largest lag from 2 to 100 ns).",
-             "RC by hand from the kit's sheet values; plain is a 10/20 um first stage, skewed 40/10 um.",
-             "segments  RC us low..high  chain                 ramp ss mA  ramp ff hot mA  gate/rail  lag mV  gate 1 V ns"]
+             "RC by hand from the kit's sheet values; plain is a 10/20 um first stage, skewed 40/10 um. The ramp",
+             "current is the supply's, as the esd bench reads it, with the clamp drains' own beside it.",
+             "segments  RC us low..high  chain                 ramp ss mA  clamp ss mA  ramp ff hot mA  clamp ff hot mA"
+             "  gate/rail  lag mV  gate 1 V ns"]
     for index, (segments, label, table) in enumerate(points):
         ramp_ss, ramp_ff, gate = results[3 * index:3 * index + 3]
         lines.append(f"{segments:>8}  {timer_rc_us(table, low):>5.2f}..{timer_rc_us(table, high):<6.2f}   {label:<21} "
-                     f"{ramp_ss['i_ramp_peak_ma']:>10.4f}  {ramp_ff['i_ramp_peak_ma']:>14.4f}  {gate['gate_drive_least']:>9.3f}  "
+                     f"{ramp_ss['i_ramp_peak_ma']:>10.4f}  {ramp_ss['i_clamp_peak_ma']:>11.4f}  {ramp_ff['i_ramp_peak_ma']:>14.4f}  "
+                     f"{ramp_ff['i_clamp_peak_ma']:>15.4f}  {gate['gate_drive_least']:>9.3f}  "
                      f"{gate['gate_lag_mv']:>6.1f}  {gate['gate_1v_ns']:>11.2f}")
     text = "\n".join(lines) + "\n"
     Path(__file__).with_suffix(".txt").write_text(text)

@@ -1,9 +1,8 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
+
+from novwind import sim
 
 # a DC operating point of the model takes well under a second
 RUN_LIMIT_S = 120
@@ -19,23 +18,10 @@ class SpiceError(RuntimeError):
 
 def run(deck, folder, name="deck"):
     """Run one ngspice deck in batch mode, single threaded, in its own folder."""
-    if shutil.which("ngspice") is None:
-        raise SpiceError("ngspice is not installed")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.cir").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_LIMIT_S, env=environment)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice ran past {RUN_LIMIT_S} s on {name}") from None
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    if done.returncode != 0 or _ERRORS.search(output):
-        reason = next((line for line in output.splitlines() if _ERRORS.search(line)), f"exit {done.returncode}")
-        raise SpiceError(f"ngspice failed on {name}: {reason.strip()}")
-    return output
+        return sim.batch(deck, folder, name, "cir", RUN_LIMIT_S, _ERRORS)
+    except sim.SimulationError as error:
+        raise SpiceError(str(error)) from None
 
 
 def result(output):

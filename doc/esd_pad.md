@@ -87,7 +87,8 @@ verdict SIGNOFF OPEN, every row measured on the schematic because the pad is not
 
 The rail figure is v_rail_peak_v, which the own esd check judges at ss. Its peak comes about
 0.4 ns into the event, before the clamp gate has risen. At the ff, 125 C, 3.0 V crossing with wcs
-passives, which no locked corner covers, the ramp reads 0.0046 mA (`studies/esd_pad_timer.txt`).
+passives, which no locked corner covers, the ramp reads 0.0046 mA, of which 0.0012 mA flows in the
+clamp (`studies/esd_pad_timer.txt`).
 
 The leakage figure sits on the simulator's floor. ngspice puts its gmin of 1e-12 S across every
 junction, and the four reverse-biased VDD diodes at 3.3 V give the 13 pA seen at every corner. With
@@ -165,28 +166,31 @@ figure will come from its extraction.
 
 ### Timer and chain
 
-The clamp current on the 20 us ramp at the two hot corners with wcs passives, and the clamp
-gate during the +1 A event at ff, -40 C, bcs (`studies/esd_pad_timer.txt`, run of 09:32 UTC). A
-plain chain has a 10/20 um first inverter, a skewed one 40/10 um, and no pull-down is a 20 Mohm
-one:
+The current on the 20 us ramp at the two hot corners with wcs passives, and the clamp gate during
+the +1 A event at ff, -40 C, bcs (`studies/esd_pad_timer.txt`, run of 09:47 UTC). A plain chain
+has a 10/20 um first inverter, a skewed one 40/10 um, and no pull-down is a 20 Mohm one. The
+supply current is what the esd bench reads, and the clamp's own drain current, read through a
+0 V source in series with the drains, stands beside it:
 
-| rppd segments | RC at the low..high corner (us) | chain | ramp at ss (mA) | ramp at ff, 125 C, 3.0 V (mA) | least gate/rail |
+| rppd segments | RC at the low..high corner (us) | chain | ramp at ss, supply / clamp (mA) | ramp at ff, 125 C, 3.0 V, supply / clamp (mA) | least gate/rail |
 |---|---|---|---|---|---|
-| 8 | 0.85..1.31 | plain, no pull-down | 0.0070 | 3.359 | 0.951 |
-| 8 | 0.85..1.31 | skewed, pull-down | 0.0011 | 0.0013 | 0.957 |
-| 10 | 1.07..1.64 | plain, no pull-down | 5.173 | 8.136 | 0.951 |
-| 10 | 1.07..1.64 | skewed, no pull-down | 0.0031 | 0.0246 | 0.951 |
-| 10 | 1.07..1.64 | plain, pull-down | 0.734 | 6.611 | 0.957 |
-| 10 | 1.07..1.64 | skewed, pull-down | 0.0012 | 0.0046 | 0.957 |
-| 12 | 1.28..1.97 | skewed, pull-down | 0.0018 | 2.477 | 0.957 |
+| 8 | 0.85..1.31 | plain, no pull-down | 0.0068 / 0.0051 | 3.361 / 3.359 | 0.951 |
+| 8 | 0.85..1.31 | skewed, pull-down | 0.0011 / 0.0004 | 0.0013 / 0.0007 | 0.957 |
+| 10 | 1.07..1.64 | plain, no pull-down | 5.176 / 5.175 | 8.139 / 8.136 | 0.951 |
+| 10 | 1.07..1.64 | skewed, no pull-down | 0.0031 / 0.0020 | 0.0246 / 0.0232 | 0.951 |
+| 10 | 1.07..1.64 | plain, pull-down | 0.729 / 0.703 | 6.615 / 6.588 | 0.957 |
+| 10 | 1.07..1.64 | skewed, pull-down | 0.0012 / 0.0004 | 0.0046 / 0.0012 | 0.957 |
+| 12 | 1.28..1.97 | skewed, pull-down | 0.0018 / 0.0005 | 2.476 / 2.453 | 0.957 |
 
-The plain chain at 10 segments reproduces the fourth design review's finding F1 (5.17 mA here,
+The plain chain at 10 segments reproduces the fourth design review's finding F1 (5.18 mA here,
 4.3 mA there). The skew does most of the work and the pull-down the rest. Eight segments would
 hold the ramp further, but their RC falls to 0.85 us at the low corner, under ten times the
-event, and twelve segments fire at the ff, 125 C, 3.0 V crossing. The pad takes ten. The gate
-stays within 47 mV of the rail from 2 to 100 ns of the event at ff, -40 C, bcs (gate/rail at
-least 0.957), because the last inverter alone drives it, and it passes 1 V 1.6 ns into the
-event, when the rail, past its first spike, is itself only about 1.05 V.
+event, and twelve segments fire at the ff, 125 C, 3.0 V crossing. The pad takes ten. Where the
+clamp conducts milliamperes the supply current lies within 4 % of its drain current, and where it
+is off the supply figure is mostly the rail's charging current. The gate stays within 47 mV of the
+rail from 2 to 100 ns of the event at ff, -40 C, bcs (gate/rail at least 0.957), because the last
+inverter alone drives it, and it passes 1 V 1.6 ns into the event, when the rail, past its first
+spike, is itself only about 1.05 V.
 
 ### Resistance budget of the 1 A path
 

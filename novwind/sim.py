@@ -17,7 +17,7 @@ IO_NETLIST = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "bcs", "wcs")
 
-# the 20 us supply ramp at the slow corner takes about 20 s
+# a hung run is stopped here; the 20 us supply ramp itself takes about 2 s
 RUN_LIMIT_S = 600
 FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")

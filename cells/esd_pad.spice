@@ -20,12 +20,12 @@ XRT9 timer_r8 timer_r9 VSS rppd w=0.5u l=192.3u
 XRT10 timer_r9 timer VSS rppd w=0.5u l=192.3u
 XCT timer VSS cap_cmim w=30u l=30u
 * inverter chain
-XMN1 stage1 timer VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4
-XMP1 stage1 timer VDD VDD sg13_hv_pmos w=10u l=0.45u ng=1
-XMN2 stage2 stage1 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4
-XMP2 stage2 stage1 VDD VDD sg13_hv_pmos w=80u l=0.45u ng=8
-XMN3 gate stage2 VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20
-XMP3 gate stage2 VDD VDD sg13_hv_pmos w=400u l=0.45u ng=40
+XMN1 stage1 timer VSS VSS sg13_hv_nmos w=60u l=0.6u ng=6
+XMP1 stage1 timer VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1
+XMN2 stage2 stage1 VSS VSS sg13_hv_nmos w=40u l=0.6u ng=4
+XMP2 stage2 stage1 VDD VDD sg13_hv_pmos w=80u l=0.5u ng=8
+XMN3 gate stage2 VSS VSS sg13_hv_nmos w=200u l=0.6u ng=20
+XMP3 gate stage2 VDD VDD sg13_hv_pmos w=400u l=0.5u ng=40
 * clamp gate pull-down
 XRG gate VSS VSS rppd w=0.5u l=38.5u
 * rail clamp

@@ -144,7 +144,7 @@ First review
      - A clamp sized from on-resistance is about 3.7 times too narrow, because it saturates.
      - high
      - The clamp is sized from its saturation current with the gate at the rail: 4.8 mm holds
-       the rail at 2.27 V and the pad at 5.31 V at ss, 125 C, wcs, and 1.45 mm lets the pad
+       the rail at 2.27 V and the pad at 5.32 V at ss, 125 C, wcs, and 1.45 mm lets the pad
        reach 7.49 V. The esd bench prints the rail beside the pad, and the own esd check fails a
        rail over 5.3 V, read from the process specification.
      - ``studies/esd_pad_clamp.txt``, ``make esd-checks``, the v_pad_pos row in ``signoff run
@@ -284,11 +284,11 @@ Fourth review
        drew 4.3 mA on the 20 us power-up ramp at ss, because the timer node lags VDD by about
        0.25 V. The ff, 125 C, 3.0 V crossing failed at every passive corner.
      - high
-     - The first inverter is skewed to its nmos (40/10 um) and a 20 kohm rppd holds the clamp
-       gate at VSS. With ten timer segments (1.07 to 1.64 us) the ramp reads 0.0012 mA at ss
-       and 0.0046 mA at the crossing. The plain chain reads 5.18 mA at ss on the same timer,
-       which reproduces the finding. The gate still stays within 47 mV of the rail during the
-       1 A event at ff, -40 C, bcs.
+     - The first inverter is skewed to its nmos (60/10 um at 0.6 / 0.5 um) and a 20 kohm rppd
+       holds the clamp gate at VSS. With ten timer segments (1.07 to 1.64 us) the ramp reads
+       0.0012 mA at ss and 0.0034 mA at the crossing. The plain chain reads 5.42 mA at ss on the
+       same timer, which reproduces the finding. The gate still stays within 55 mV of the rail
+       during the 1 A event at ff, -40 C, bcs.
      - ``studies/esd_pad_timer.txt`` (the crossing and the gate), the ramp_trigger row in
        ``signoff run signoff/esd_pad.toml``.
    * - F2
@@ -304,7 +304,7 @@ Fourth review
      - A 3 mm clamp at ss, 125 C leaves 89 mV of margin under 6 V, less than one square of
        Metal1 in the 1 A path.
      - medium
-     - The clamp is 4.8 mm, 0.687 V under 6 V at ss, 125 C, wcs. A written budget of 0.15 ohm
+     - The clamp is 4.8 mm, 0.684 V under 6 V at ss, 125 C, wcs. A written budget of 0.15 ohm
        from the pad to the diodes, 0.20 ohm from the diodes to the clamp and 0.15 ohm from the
        clamp to VSS reads 5.84 V. The layout draws to it, and the pad is measured on its
        extraction in the next issues.

@@ -63,7 +63,7 @@ def main():
     lines = [runs.stamp("esd_pad_timer.py") + ": timer RC and inverter chain against the clamp",
              "current on the 20 us supply ramp at ss, 125 C, wcs and at ff, 125 C, 3.0 V, wcs, and the clamp gate",
              "during the +1 A event at ff, -40 C, bcs (least gate/rail ratio and largest lag from 2 to 100 ns).",
-             "RC by hand from the kit's sheet values; plain is a 10/20 um first stage, skewed 40/10 um. The ramp",
+             "RC by hand from the kit's sheet values; plain is a 10/20 um first stage, skewed 60/10 um. The ramp",
              "current is the supply's, as the esd bench reads it, with the clamp drains' own beside it.",
              "segments  RC us low..high  chain                 ramp ss mA  clamp ss mA  ramp ff hot mA  clamp ff hot mA"
              "  gate/rail  lag mV  gate 1 V ns"]

@@ -66,10 +66,11 @@ def stage_setter(index, key, value):
     setter("timer", "cap_width_um", 1.14),
     setter("pulldown", "length_um", 0.5),
     setter("diodes", "vss_units", 1),
-    stage_setter(0, "length_um", 0.45),
+    stage_setter(0, "nmos_length_um", 0.45),
+    stage_setter(1, "pmos_length_um", 0.4),
     lambda design: design["timer"].update(cap_width_um=75.0, cap_length_um=75.0),
     lambda design: design.update(chain=design["chain"][:1]),
-], ids=["Gat.a3", "Act.a", "Rppd.a", "Rppd.e", "Mim.a", "pulldown Rppd.e", "one unit", "stage Gat.a3", "Mim.g",
+], ids=["Gat.a3", "Act.a", "Rppd.a", "Rppd.e", "Mim.a", "pulldown Rppd.e", "one unit", "stage Gat.a3", "stage Gat.a4", "Mim.g",
         "one stage"])
 def test_sizes_at_their_rules_are_taken(design, change):
     esd_pad.check(edited(design, change))
@@ -93,7 +94,8 @@ def test_sizes_at_their_rules_are_taken(design, change):
     (setter("timer", "cap_length_um", 1.135), "timer.cap_length_um = 1.135 um is under rule Mim.a"),
     (setter("pulldown", "width_um", 0.495), "pulldown.width_um = 0.495 um is under rule Rppd.a"),
     (lambda design: design["timer"].update(cap_width_um=75.0, cap_length_um=75.005), "over rule Mim.g"),
-    (stage_setter(2, "length_um", 0.445), "chain stage 3.length_um = 0.445 um is under rule Gat.a3"),
+    (stage_setter(2, "nmos_length_um", 0.445), "chain stage 3.nmos_length_um = 0.445 um is under rule Gat.a3"),
+    (stage_setter(0, "pmos_length_um", 0.395), "chain stage 1.pmos_length_um = 0.395 um is under rule Gat.a4 (0.4 um)"),
     (lambda design: design.update(chain=design["chain"][:2]), "odd number of [[chain]] stages"),
     (lambda design: design.update(chain=[]), "odd number of [[chain]] stages"),
     (lambda design: design.pop("chain"), "odd number of [[chain]] stages"),
@@ -165,13 +167,13 @@ def test_netlist_counts_and_sizes(design):
     assert len(timer) == 10 and timer[0][1] == "VDD" and timer[-1][2] == "timer"
     assert [line[2] for line in timer[:-1]] == [line[1] for line in timer[1:]]
     assert named("XMN")[0][2] == "timer" and named("XMN")[-1][1] == "gate"
-    assert ["XMP1", "stage1", "timer", "VDD", "VDD", "sg13_hv_pmos", "w=10u", "l=0.45u", "ng=1"] in lines
+    assert ["XMP1", "stage1", "timer", "VDD", "VDD", "sg13_hv_pmos", "w=10u", "l=0.5u", "ng=1"] in lines
 
 
 def test_one_stage_chain_drives_the_gate_from_the_timer(design):
     text = esd_pad.netlist(edited(design, lambda design: design.update(chain=design["chain"][:1])))
-    assert "XMN1 gate timer VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4" in text
-    assert "XMP1 gate timer VDD VDD sg13_hv_pmos w=10u l=0.45u ng=1" in text
+    assert "XMN1 gate timer VSS VSS sg13_hv_nmos w=60u l=0.6u ng=6" in text
+    assert "XMP1 gate timer VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1" in text
 
 
 def test_long_sizes_keep_every_digit(design):

@@ -84,7 +84,8 @@ def check(design):
         if not isinstance(stage, dict):
             raise DesignError(f"{where} must be a [[chain]] table, not {stage!r}")
         finger = _length(stage, "finger_width_um", where, "Act.a")
-        _length(stage, "length_um", where, "Gat.a3")
+        _length(stage, "nmos_length_um", where, "Gat.a3")
+        _length(stage, "pmos_length_um", where, "Gat.a4")
         for key in ("nmos_width_um", "pmos_width_um"):
             _fingers(_length(stage, key, where), finger, f"{where}.{key}")
 
@@ -119,11 +120,12 @@ def netlist(design, source="designs/esd_pad.toml"):
     inputs = ["timer"] + [f"stage{index}" for index in range(1, len(chain))]
     outputs = inputs[1:] + ["gate"]
     for index, (stage, node_in, node_out) in enumerate(zip(chain, inputs, outputs), 1):
-        finger, length = stage["finger_width_um"], _um(stage["length_um"])
-        for kind, width, rail in (("nmos", stage["nmos_width_um"], "VSS"), ("pmos", stage["pmos_width_um"], "VDD")):
+        finger = stage["finger_width_um"]
+        for kind, rail in (("nmos", "VSS"), ("pmos", "VDD")):
+            width = stage[f"{kind}_width_um"]
             fingers = _fingers(width, finger, f"chain stage {index}")
             lines.append(f"XM{kind[0].upper()}{index} {node_out} {node_in} {rail} {rail} sg13_hv_{kind} "
-                         f"w={_um(width)} l={length} ng={fingers}")
+                         f"w={_um(width)} l={_um(stage[f'{kind}_length_um'])} ng={fingers}")
 
     lines.append("* clamp gate pull-down")
     lines.append(f"XRG gate VSS VSS rppd w={_um(pulldown['width_um'])} l={_um(pulldown['length_um'])}")

@@ -25,9 +25,9 @@ are repeated instances, never `m=`.
 | VSS diodes | 2 x diodevss_2kv, VSS to PAD | 35 um2 each, about 5.7 ohm |
 | timer resistor | 10 x rppd in series, VDD to the timer node | 0.5 x 192.3 um each, 0.99 Mohm in all |
 | timer capacitor | cap_cmim, timer node to VSS | 30 x 30 um, 1.35 pF |
-| inverter 1 | sg13_hv nmos / pmos | 40 / 10 um, L 0.45 um |
-| inverter 2 | sg13_hv nmos / pmos | 40 / 80 um |
-| inverter 3 | sg13_hv nmos / pmos, drives the clamp gate | 200 / 400 um |
+| inverter 1 | sg13_hv nmos / pmos | 60 / 10 um, L 0.6 / 0.5 um |
+| inverter 2 | sg13_hv nmos / pmos | 40 / 80 um, L 0.6 / 0.5 um |
+| inverter 3 | sg13_hv nmos / pmos, drives the clamp gate | 200 / 400 um, L 0.6 / 0.5 um |
 | gate pull-down | rppd, clamp gate to VSS | 0.5 x 38.5 um, about 20 kohm |
 | rail clamp | 12 x sg13_hv_nmos, VDD to VSS | 40 fingers of 10 um each, 4.8 mm, L 0.45 um |
 
@@ -40,6 +40,12 @@ it. The timer's RC is 1.33 us at nominal values, 1.07 us at ff, -40 C, bcs and 1
 125 C, wcs (hand values from the kit's sheet resistance, its temperature coefficient and the MIM
 area capacitance, in `studies/esd_pad_timer.txt`), so the clamp stays on for ten times the
 100 ns event at the low corner.
+
+The inverters hold VDD across their gates in operation, so they take the lengths at which the
+SG13G2 Process Specification rates the gate for 3.3 V (0.6 um for the HV-NMOS in section 2.4,
+0.5 um for the HV-PMOS in section 2.5). The clamp's gate sits at VSS except during an event, so
+the clamp keeps the shortest length, 0.45 um, for its drive. Note that the ff corner's 3.6 V
+supply lies over that rating at any length.
 
 The clamp's gate is driven from the rail that it clamps, so Vgs = Vds and the clamp is sized from
 its saturation current. The rail must stay under 5.3 V, the minimum drain breakdown of the
@@ -72,22 +78,22 @@ the top of the sweep.
 
 ## Specification on the schematic
 
-`signoff run signoff/esd_pad.toml` on `cells/esd_pad.spice` as committed (2026-12-25, 09:46 UTC,
+`signoff run signoff/esd_pad.toml` on `cells/esd_pad.spice` as committed (2026-12-25, 09:54 UTC,
 verdict SIGNOFF OPEN, every row measured on the schematic because the pad is not drawn yet):
 
 | row | kind | limit | tt | ss | ff | worst margin |
 |---|---|---|---|---|---|---|
-| v_pad_pos (V) | stretch | <= 6 | 5.054 | 5.313 | 4.861 | 0.687 at ss |
+| v_pad_pos (V) | stretch | <= 6 | 5.056 | 5.316 | 4.864 | 0.684 at ss |
 | v_pad_neg (V) | stretch | <= 6 | 3.970 | 3.921 | 3.997 | 2.003 at ff |
 | leakage (nA, 85 C, 3.3 V) | stretch | <= 50 | 0.0133 | 0.0133 | 0.0133 | 49.99 |
 | c_pad (fF) | stretch | <= 300 | 160.3 | 227.5 | 139.2 | 72.5 at ss |
-| supply_current (uA) | binding | <= 10 | 0.00046 | 0.0568 | 0.00077 | 9.943 at ss |
-| ramp_trigger (mA) | binding | <= 1 | 0.0023 | 0.0012 | 0.0039 | 0.996 at ff |
-| rail during +1 A (V) | own check | <= 5.3 | 2.772 | 3.058 | 2.476 | 2.242 at ss |
+| supply_current (uA) | binding | <= 10 | 0.00045 | 0.0562 | 0.00077 | 9.944 at ss |
+| ramp_trigger (mA) | binding | <= 1 | 0.0028 | 0.0012 | 0.0047 | 0.995 at ff |
+| rail during +1 A (V) | own check | <= 5.3 | 2.918 | 3.370 | 2.671 | 1.930 at ss |
 
-The rail figure is v_rail_peak_v, which the own esd check judges at ss. Its peak comes about
-0.4 ns into the event, before the clamp gate has risen. At the ff, 125 C, 3.0 V crossing with wcs
-passives, which no locked corner covers, the ramp reads 0.0046 mA, of which 0.0012 mA flows in the
+The rail figure is v_rail_peak_v, which the own esd check judges at ss. Its peak comes 0.4 to
+0.5 ns into the event, before the clamp gate has risen. At the ff, 125 C, 3.0 V crossing with wcs
+passives, which no locked corner covers, the ramp reads 0.0034 mA, of which 0.0010 mA flows in the
 clamp (`studies/esd_pad_timer.txt`).
 
 The leakage figure sits on the simulator's floor. ngspice puts its gmin of 1e-12 S across every
@@ -125,20 +131,20 @@ units.
 
 ### Diode units a side
 
-The VDD units set v_pad_pos and the VSS units set v_pad_neg. At ss with PAD at 3.3 V, where
-the VDD diodes are forward-biased, each VDD unit adds about 47 fF and each VSS unit about 19 fF (`studies/esd_pad_units.txt`, run
-of 09:30 UTC):
+The VDD units set v_pad_pos and the VSS units set v_pad_neg. At ss with PAD at 3.3 V, where the
+VDD diodes are forward-biased, each VDD unit adds about 47 fF and each VSS unit about 19 fF
+(`studies/esd_pad_units.txt`, run of 09:54 UTC):
 
 | VDD units | VSS units | c_pad at ss (fF) | v_pad_pos at ss (V) | v_pad_neg at ss (V) | v_pad_neg at ff (V) |
 |---|---|---|---|---|---|
-| 2 | 2 | 133.1 | 7.417 | 3.921 | 3.997 |
-| 3 | 2 | 180.3 | 6.017 | 3.921 | 3.997 |
-| 4 | 2 | 227.5 | 5.313 | 3.921 | 3.997 |
-| 5 | 2 | 274.7 | 4.888 | 3.921 | 3.998 |
-| 6 | 2 | 321.9 | 4.604 | 3.921 | 3.998 |
-| 4 | 1 | 208.2 | 5.313 | 6.826 | 6.883 |
-| 4 | 3 | 246.9 | 5.313 | 2.940 | 3.029 |
-| 4 | 4 | 266.3 | 5.313 | 2.444 | 2.541 |
+| 2 | 2 | 133.1 | 7.420 | 3.921 | 3.997 |
+| 3 | 2 | 180.3 | 6.020 | 3.921 | 3.997 |
+| 4 | 2 | 227.5 | 5.316 | 3.921 | 3.997 |
+| 5 | 2 | 274.7 | 4.891 | 3.921 | 3.998 |
+| 6 | 2 | 321.9 | 4.607 | 3.921 | 3.998 |
+| 4 | 1 | 208.2 | 5.316 | 6.826 | 6.883 |
+| 4 | 3 | 246.9 | 5.316 | 2.940 | 3.029 |
+| 4 | 4 | 266.3 | 5.316 | 2.444 | 2.541 |
 
 Four units a side read 266.3 fF at ss, as the fourth design review found (266 fF). Three VDD
 units miss 6 V, and one VSS unit misses it on the negative side, so the pad takes four and two,
@@ -147,66 +153,68 @@ which leaves 72.5 fF of the 300 fF row for the pad metal and the routing.
 ### Clamp width
 
 The rail, and with it the pad, falls with clamp width, which costs no pad capacitance
-(`studies/esd_pad_clamp.txt`, run of 09:31 UTC, +1 A at ss, 125 C, wcs):
+(`studies/esd_pad_clamp.txt`, run of 09:54 UTC, +1 A at ss, 125 C, wcs):
 
 | width (mm) | units x fingers | v_pad_pos (V) | rail peak (V) | rail 20 to 100 ns (V) | i_vdd at ss (uA) |
 |---|---|---|---|---|---|
-| 1.45 | 5 x 29 | 7.492 | 4.468 | 4.452 | 0.0365 |
-| 2.90 | 10 x 29 | 5.970 | 3.227 | 2.927 | 0.0453 |
-| 4.30 | 10 x 43 | 5.433 | 3.047 | 2.387 | 0.0538 |
-| 4.80 | 12 x 40 | 5.313 | 3.058 | 2.266 | 0.0568 |
-| 5.00 | 10 x 50 | 5.272 | 2.983 | 2.224 | 0.0580 |
+| 1.45 | 5 x 29 | 7.494 | 4.470 | 4.453 | 0.0359 |
+| 2.90 | 10 x 29 | 5.973 | 3.509 | 2.927 | 0.0447 |
+| 4.30 | 10 x 43 | 5.435 | 3.372 | 2.387 | 0.0532 |
+| 4.80 | 12 x 40 | 5.316 | 3.370 | 2.266 | 0.0562 |
+| 5.00 | 10 x 50 | 5.275 | 3.299 | 2.224 | 0.0574 |
 
-2.9 mm meets 6 V by 30 mV, which leaves nothing for wiring. The pad takes 4.8 mm, twelve
-units of 40 fingers that the layout can place as equal blocks, for 0.687 V of margin at ss. The
-early rail peak depends on how the width is split into devices (3.06 V as 12 x 40 fingers,
-2.37 V as one device of 480 fingers in a run outside the table), because the split changes the
+2.9 mm meets 6 V by 27 mV, which leaves nothing for wiring. The pad takes 4.8 mm, twelve
+units of 40 fingers that the layout can place as equal blocks, for 0.684 V of margin at ss. The
+early rail peak depends on how the width is split into devices (3.37 V as 12 x 40 fingers,
+2.59 V as one device of 480 fingers in a run outside the table), because the split changes the
 drain junction capacitance that the event charges before the gate rises, so the drawn clamp's
 figure will come from its extraction.
 
 ### Timer and chain
 
 The current on the 20 us ramp at the two hot corners with wcs passives, and the clamp gate during
-the +1 A event at ff, -40 C, bcs (`studies/esd_pad_timer.txt`, run of 09:47 UTC). A plain chain
-has a 10/20 um first inverter, a skewed one 40/10 um, and no pull-down is a 20 Mohm one. The
-supply current is what the esd bench reads, and the clamp's own drain current, read through a
-0 V source in series with the drains, stands beside it:
+the +1 A event at ff, -40 C, bcs (`studies/esd_pad_timer.txt`, run of 09:54 UTC). A plain chain
+has a 10/20 um first inverter, a skewed one 60/10 um, both at the chain's lengths, and no
+pull-down is a 20 Mohm one. The supply current is what the esd bench reads, and the clamp's own
+drain current, read through a 0 V source in series with the drains, stands beside it:
 
 | rppd segments | RC at the low..high corner (us) | chain | ramp at ss, supply / clamp (mA) | ramp at ff, 125 C, 3.0 V, supply / clamp (mA) | least gate/rail |
 |---|---|---|---|---|---|
-| 8 | 0.85..1.31 | plain, no pull-down | 0.0068 / 0.0051 | 3.361 / 3.359 | 0.951 |
-| 8 | 0.85..1.31 | skewed, pull-down | 0.0011 / 0.0004 | 0.0013 / 0.0007 | 0.957 |
-| 10 | 1.07..1.64 | plain, no pull-down | 5.176 / 5.175 | 8.139 / 8.136 | 0.951 |
-| 10 | 1.07..1.64 | skewed, no pull-down | 0.0031 / 0.0020 | 0.0246 / 0.0232 | 0.951 |
-| 10 | 1.07..1.64 | plain, pull-down | 0.729 / 0.703 | 6.615 / 6.588 | 0.957 |
-| 10 | 1.07..1.64 | skewed, pull-down | 0.0012 / 0.0004 | 0.0046 / 0.0012 | 0.957 |
-| 12 | 1.28..1.97 | skewed, pull-down | 0.0018 / 0.0005 | 2.476 / 2.453 | 0.957 |
+| 8 | 0.85..1.31 | plain, no pull-down | 0.0058 / 0.0041 | 6.844 / 6.842 | 0.943 |
+| 8 | 0.85..1.31 | skewed, pull-down | 0.0012 / 0.0004 | 0.0013 / 0.0007 | 0.950 |
+| 10 | 1.07..1.64 | plain, no pull-down | 5.418 / 5.416 | 14.26 / 14.26 | 0.943 |
+| 10 | 1.07..1.64 | skewed, no pull-down | 0.0028 / 0.0017 | 0.0128 / 0.0115 | 0.944 |
+| 10 | 1.07..1.64 | plain, pull-down | 0.0224 / 0.0069 | 12.02 / 11.99 | 0.950 |
+| 10 | 1.07..1.64 | skewed, pull-down | 0.0012 / 0.0004 | 0.0034 / 0.0010 | 0.950 |
+| 12 | 1.28..1.97 | skewed, pull-down | 0.0014 / 0.0004 | 4.806 / 4.780 | 0.950 |
 
-The plain chain at 10 segments reproduces the fourth design review's finding F1 (5.18 mA here,
+The plain chain at 10 segments reproduces the fourth design review's finding F1 (5.42 mA here,
 4.3 mA there). The skew does most of the work and the pull-down the rest. Eight segments would
 hold the ramp further, but their RC falls to 0.85 us at the low corner, under ten times the
 event, and twelve segments fire at the ff, 125 C, 3.0 V crossing. The pad takes ten. Where the
-clamp conducts milliamperes the supply current lies within 4 % of its drain current, and where it
-is off the supply figure is mostly the rail's charging current. The gate stays within 47 mV of the
-rail from 2 to 100 ns of the event at ff, -40 C, bcs (gate/rail at least 0.957), because the last
-inverter alone drives it, and it passes 1 V 1.6 ns into the event, when the rail, past its first
-spike, is itself only about 1.05 V.
+clamp conducts milliamperes the supply current lies within 1 % of its drain current, and where it
+is off the supply figure is mostly the rail's charging current. The first inverter was 40/10 um
+at 0.45 um before the chain took its rated lengths; at 0.6 / 0.5 um that skew let 0.058 mA through
+at the crossing, so its nmos grew to 60 um. The gate stays within 55 mV of the rail from 2 to
+100 ns of the event at ff, -40 C, bcs (gate/rail at least 0.950), because the last inverter alone
+drives it, and it passes 1 V 1.6 ns into the event, when the rail, past its first spike, is
+itself only about 1.05 V.
 
 ### Resistance budget of the 1 A path
 
 Wiring resistance was added in one place at a time at ss, 125 C, wcs (`studies/esd_pad_budget.txt`,
-run of 09:32 UTC). Resistance between the pad and the diodes, or between the diodes and the
+run of 09:54 UTC). Resistance between the pad and the diodes, or between the diodes and the
 clamp, adds 1.0 V per ohm to the pad. Resistance in the clamp's source adds 1.17 V per ohm,
 because it also takes gate drive from the clamp, whose gate is driven against VSS.
 
 | place | 0 ohm | 0.25 ohm | 0.5 ohm | 1 ohm | ohm to reach 6 V |
 |---|---|---|---|---|---|
-| pad metal to the diodes | 5.313 | 5.563 | 5.813 | 6.313 | 0.687 |
-| VDD rail, diodes to clamp | 5.313 | 5.563 | 5.813 | 6.313 | 0.687 |
-| clamp source to VSS | 5.313 | 5.609 | 5.902 | 6.482 | 0.586 |
+| pad metal to the diodes | 5.316 | 5.566 | 5.816 | 6.316 | 0.684 |
+| VDD rail, diodes to clamp | 5.316 | 5.566 | 5.816 | 6.316 | 0.684 |
+| clamp source to VSS | 5.316 | 5.612 | 5.905 | 6.484 | 0.584 |
 
-The layout draws to this budget, which reads 5.841 V at ss with all three in place and keeps
-0.159 V for what the extraction adds beyond the drawn wires:
+The layout draws to this budget, which reads 5.844 V at ss with all three in place and keeps
+0.156 V for what the extraction adds beyond the drawn wires:
 
 | segment of the 1 A path | budget (ohm) |
 |---|---|
@@ -225,17 +233,18 @@ clamps to the rails and a secondary rppd and diode stage, and it has no rail cla
 which the kit places in its IO supply pad. Each 1 A event was therefore also run with the kit's
 sg13g2_IOPadIOVdd on the same rails.
 
-Run of 2026-12-25, 09:30 to 09:45 UTC. Each esd run stopped at the study's limit of 900 s, and
-the figures it had printed by then are shown. "stalled" marks an event that had not finished.
+The kit pad's runs are of 2026-12-25, 09:30 to 09:45 UTC, and esd_pad's figures are those of the
+signoff run above. Each esd run of the kit pad stopped at the study's limit of 900 s, and the
+figures it had printed by then are shown. "stalled" marks an event that had not finished.
 
 | figure | esd_pad, tt | kit pad, tt | esd_pad, ss | kit pad, ss |
 |---|---|---|---|---|
-| v_pad_pos_v (V) | 5.054 | 79.1 alone, 17.8 with the supply pad | 5.313 | 9.63 alone, stalled with the supply pad |
-| v_rail_peak_v (V) | 2.772 | 78.9 alone, 6.86 with the supply pad | 3.058 | 9.57 alone |
+| v_pad_pos_v (V) | 5.056 | 79.1 alone, 17.8 with the supply pad | 5.316 | 9.63 alone, stalled with the supply pad |
+| v_rail_peak_v (V) | 2.918 | 78.9 alone, 6.86 with the supply pad | 3.370 | 9.57 alone |
 | v_pad_neg_v (V) | 3.970 | 20.5 alone, stalled with the supply pad | 3.921 | 20.4 alone |
-| i_ramp_peak_ma (mA) | 0.0023 | not reached | 0.0012 | not reached |
+| i_ramp_peak_ma (mA) | 0.0028 | not reached | 0.0012 | not reached |
 | i_leak_na at 85 C, 3.3 V (nA) | 0.0133 | 4.40 | 0.0133 | 4.35 |
-| i_vdd_ua (uA) | 0.00046 | 0.00008 | 0.0568 | 0.0037 |
+| i_vdd_ua (uA) | 0.00045 | 0.00008 | 0.0562 | 0.0037 |
 | c_pad_ff (fF) | 160.3 | 243.2 | 227.5 | 373.9 |
 
 Alone, the kit pad lets the open rail charge with the pad, because nothing clamps it, so its
@@ -256,4 +265,4 @@ VSS units in place of the VDD units (32 % on c_pad and 61 % on the pad voltage i
 |---|---|---|---|
 | c_pad at PAD 3.3 V | 160.6 fF, the junction sum 4 x 35 um2 x 0.8716 fF/um2 at zero bias plus 2 x 35 um2 x 0.942 fF/um2 at 3.3 V reverse | 160.3 fF | 0.19 % |
 | c_pad at PAD 3.28 V | 159.1 fF, charge.sp | 160.3 fF | 0.76 % |
-| v_pad_pos | 5.028 V, the clamp alone at 1 A with gate at drain (1.943 V) plus one diodevdd unit's drop at 0.25 A by hand from its model card with its knee current (3.085 V) | 5.054 V | 0.51 % |
+| v_pad_pos | 5.028 V, the clamp alone at 1 A with gate at drain (1.943 V) plus one diodevdd unit's drop at 0.25 A by hand from its model card with its knee current (3.085 V) | 5.056 V | 0.57 % |

@@ -74,7 +74,7 @@ netlists: build/deps.stamp
 
 # the studies behind designs/esd_pad.toml, each writing its table beside itself
 esd-studies: build/deps.stamp
-	for study in diodes units clamp timer budget kit; do $(PYTHON) studies/esd_pad_$$study.py || exit 1; done
+	for study in diodes units clamp timer budget leakage kit; do $(PYTHON) studies/esd_pad_$$study.py || exit 1; done
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

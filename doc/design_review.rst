@@ -307,6 +307,6 @@ Fourth review
      - The clamp is 4.8 mm, 0.684 V under 6 V at ss, 125 C, wcs. A written budget of 0.15 ohm
        from the pad to the diodes, 0.20 ohm from the diodes to the clamp and 0.15 ohm from the
        clamp to VSS reads 5.84 V. The layout draws to it, and the pad is measured on its
-       extraction in the next issues.
+       extraction once it is drawn.
      - ``studies/esd_pad_budget.txt``, ``doc/esd_pad.md``; ``missing:esd_pad:pex`` until the
        pad is drawn.

@@ -57,12 +57,15 @@ def _one(job):
     folder = Path(tempfile.mkdtemp(prefix="esd_study_"))
     netlist = folder / "esd_pad.spice"
     netlist.write_text(text)
-    deck = (STUDY_BENCHES / bench if (STUDY_BENCHES / bench).exists() else BENCHES / bench).read_text()
+    path = Path(bench)
+    if not path.is_absolute():
+        path = STUDY_BENCHES / bench if (STUDY_BENCHES / bench).exists() else BENCHES / bench
+    deck = path.read_text()
     return sim.run(deck, corner, [*cells, netlist] if text else cells, folder, Path(bench).stem, params)
 
 
 def run_all(jobs):
-    """Each job is (netlist text or "", bench file name, corner, extra cells, params); figures come back in order."""
+    """Each job is (netlist text or "", bench file name or path, corner, extra cells, params); figures come back in order."""
     with ProcessPoolExecutor(WORKERS) as pool:
         return list(pool.map(_one, jobs))
 

@@ -38,8 +38,8 @@ skewed to its nmos, so its threshold sits low and it keeps its output low while 
 lags. The pull-down holds the clamp gate at VSS while VDD is too low for the inverters to drive
 it. The timer's RC is 1.33 us at nominal values, 1.07 us at ff, -40 C, bcs and 1.64 us at ss,
 125 C, wcs (hand values from the kit's sheet resistance, its temperature coefficient and the MIM
-area capacitance, in `studies/esd_pad_timer.txt`), so the clamp stays on for ten times the
-100 ns event at the low corner.
+area capacitance, in `studies/esd_pad_timer.txt`), so even at the low corner the timer lasts
+ten times the 100 ns event.
 
 The inverters hold VDD across their gates in operation, so they take the lengths at which the
 SG13G2 Process Specification rates the gate for 3.3 V (0.6 um for the HV-NMOS in section 2.4,
@@ -98,11 +98,14 @@ clamp (`studies/esd_pad_timer.txt`).
 
 The leakage figure sits on the simulator's floor. ngspice puts its gmin of 1e-12 S across every
 junction, and the four reverse-biased VDD diodes at 3.3 V give the 13 pA seen at every corner. With
-gmin at 1e-15 S the same bench reads 0.14 pA at ss and 85 C, so the kit's diode model puts the
-true leakage far below the row, and the figure is an upper bound.
+gmin at 1e-15 S the same bench reads 0.14 pA at every corner (`studies/esd_pad_leakage.txt`, run of
+09:56 UTC), so the kit's diode model puts the true leakage far below the row, and the figure is an
+upper bound. The kit's ESD diode models are the same at every process corner, so the diode figures
+move with temperature only.
 
 Every figure is on the schematic with ideal wiring. The drawn pad adds its metal capacitance to
-c_pad and its wiring resistance to the 1 A path, which the next two issues measure.
+c_pad and its wiring resistance to the 1 A path, and both are measured once the pad is drawn and
+extracted.
 
 ## Studies
 

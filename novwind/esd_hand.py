@@ -12,10 +12,7 @@ from pathlib import Path
 
 from novwind import kit, sim
 from novwind.blocks import esd_pad
-
-ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches" / "esd_pad"
-LIMITS = ROOT / "signoff" / "esd_pad.limits.toml"
+from novwind.blocks.esd_pad import BENCHES, LIMITS
 ESD_MODELS = "sg13g2_esd.lib"
 BOLTZMANN_EV = 8.617333262e-5
 UNIT_AREA = {"diodevdd_2kv": "DEV_A", "diodevss_2kv": "DEV_A"}

@@ -40,11 +40,11 @@ def main():
     corner = runs.corners()["ss_wcs"]
     text = runs.netlist(runs.design())
     places = ("pad", "rail", "vss")
-    jobs = [(with_wiring(text, place, ohms or 1e-6), "esd.sp", corner, [], None) for place in places for ohms in OHMS]
+    jobs = [(with_wiring(text, place, ohms or 1e-6), "esd.sp", corner) for place in places for ohms in OHMS]
     budgeted = text
     for place, ohms in BUDGET.items():
         budgeted = with_wiring(budgeted, place, ohms).replace("Rwire ", f"Rwire_{place} ")
-    jobs.append((budgeted, "esd.sp", corner, [], None))
+    jobs.append((budgeted, "esd.sp", corner))
     results = runs.run_all(jobs)
     lines = [runs.stamp("esd_pad_budget.py") + ": wiring resistance in the +1 A path at ss, 125 C, wcs,",
              "one place at a time, against the 6 V pad row and the 5.3 V rail",
@@ -58,9 +58,7 @@ def main():
     lines.append("budget " + ", ".join(f"{place} {ohms:g} ohm" for place, ohms in BUDGET.items())
                  + f": v_pad_pos {whole['v_pad_pos_v']:.3f} V, rail peak {whole['v_rail_peak_v']:.3f} V, "
                  f"margin {LIMIT_V - whole['v_pad_pos_v']:.3f} V")
-    text = "\n".join(lines) + "\n"
-    Path(__file__).with_suffix(".txt").write_text(text)
-    print(text, end="")
+    runs.publish(__file__, lines)
 
 
 if __name__ == "__main__":

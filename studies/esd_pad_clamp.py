@@ -16,8 +16,8 @@ def main():
     jobs = []
     for units, fingers in WIDTHS:
         text = runs.netlist(runs.variant(base, **{"clamp.units": units, "clamp.fingers": fingers}))
-        jobs += [(text, "esd.sp", known["ss"], [], None), (text, "gate.sp", known["ss"], [], None),
-                 (text, "dc.sp", known["ss"], [], None), (text, "gate.sp", known["ff_cold_bcs"], [], None)]
+        jobs += [(text, "esd.sp", known["ss"]), (text, "gate.sp", known["ss"]),
+                 (text, "dc.sp", known["ss"]), (text, "gate.sp", known["ff_cold_bcs"])]
     results = runs.run_all(jobs)
     lines = [runs.stamp("esd_pad_clamp.py") + ": clamp width against the +1 A event at ss, 125 C,",
              f"wcs (four VDD units, {base['clamp']['finger_width_um']:g} um fingers of {base['clamp']['length_um']:g} um), "
@@ -28,9 +28,7 @@ def main():
         width = units * fingers * base["clamp"]["finger_width_um"] / 1000
         lines.append(f"{units:>5} x {fingers:<9}  {width:>8.2f}  {esd['v_pad_pos_v']:>11.3f}  {esd['v_rail_peak_v']:>11.3f}  "
                      f"{gate['rail_flat_v']:>16.3f}  {dc['i_vdd_ua']:>8.4f}  {cold['gate_lag_mv']:>8.1f}")
-    text = "\n".join(lines) + "\n"
-    Path(__file__).with_suffix(".txt").write_text(text)
-    print(text, end="")
+    runs.publish(__file__, lines)
 
 
 if __name__ == "__main__":

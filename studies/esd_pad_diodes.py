@@ -18,16 +18,14 @@ CURRENTS = ("1m", "10m", "100m", "250m", "500m", "1")
 
 def main():
     corner = runs.corners()["tt"]
-    jobs = [(f".subckt unit A K\n{line}\n.ends unit\n", "diode.sp", corner, [], None) for line in UNITS.values()]
+    jobs = [(f".subckt unit A K\n{line}\n.ends unit\n", "diode.sp", corner) for line in UNITS.values()]
     results = runs.run_all(jobs)
     lines = [runs.stamp("esd_pad_diodes.py") + ": forward drop (V) of one unit, current forced into",
              f"its anode, at {corner.name} ({corner.temp:g} C); a quarter of 1 A is one of four diodevdd units",
              "unit          " + "".join(f"{current + 'A':>10}" for current in CURRENTS)]
     for name, figures in zip(UNITS, results):
         lines.append(f"{name:<14}" + "".join(f"{figures[f'v_at_{current}']:>10.4g}" for current in CURRENTS))
-    text = "\n".join(lines) + "\n"
-    Path(__file__).with_suffix(".txt").write_text(text)
-    print(text, end="")
+    runs.publish(__file__, lines)
 
 
 if __name__ == "__main__":

@@ -15,21 +15,15 @@ FIGURES = ("v_pad_pos_v", "v_rail_peak_v", "v_pad_neg_v", "i_ramp_peak_ma", "i_l
 
 
 def _one(job):
-    label, wrapper, bench, corner, params = job
+    label, wrapper, bench, corner = job
     folder = Path(runs.tempfile.mkdtemp(prefix="esd_kit_"))
     cells = [runs.io_netlist(), runs.BENCHES / wrapper]
     deck = (runs.BENCHES / bench).read_text()
     try:
-        return label, corner.name, sim.run(deck, corner, cells, folder, Path(bench).stem, params, LIMIT_S), ""
+        return label, corner.name, sim.run(deck, corner, cells, folder, Path(bench).stem, limit_s=LIMIT_S), ""
     except sim.SimulationError as error:
         seen = folder / f"{Path(bench).stem}.log"
-        partial = {}
-        if seen.exists():
-            for line in seen.read_text().splitlines():
-                match = sim.FIGURE.match(line)
-                if match and sim.NUMBER.fullmatch(match.group(2)):
-                    partial[match.group(1)] = float(match.group(2))
-        return label, corner.name, partial, str(error)
+        return label, corner.name, sim.figures(seen.read_text()) if seen.exists() else {}, str(error)
 
 
 def main():
@@ -37,23 +31,21 @@ def main():
     jobs = []
     for name in ("tt", "ss"):
         corner = known[name]
-        jobs.append(("kit analog pad", "kit_pad.spice", "dc.sp", corner, None))
-        jobs.append(("kit analog pad", "kit_pad.spice", "dc.sp", corner.with_(temp=85, vdd=3.3), None))
-        jobs.append(("kit analog pad", "kit_pad.spice", "ac.sp", corner, None))
+        jobs.append(("kit analog pad", "kit_pad.spice", "dc.sp", corner))
+        jobs.append(("kit analog pad", "kit_pad.spice", "dc.sp", corner.with_(temp=85, vdd=3.3)))
+        jobs.append(("kit analog pad", "kit_pad.spice", "ac.sp", corner))
         for label, wrapper in REFERENCES.items():
-            jobs.append((label, wrapper, "esd.sp", corner, None))
+            jobs.append((label, wrapper, "esd.sp", corner))
     with ProcessPoolExecutor(runs.WORKERS) as pool:
         results = list(pool.map(_one, jobs))
     lines = [runs.stamp("esd_pad_kit.py") + ": the kit's analog pad (sg13g2_IOPadAnalog) on the",
              "esd_pad benches; leakage at 85 C and 3.3 V as its row; each run stops after "
              f"{LIMIT_S} s and keeps what it printed"]
-    for (label, _, bench, corner, _), (_, name, figures, error) in zip(jobs, results):
+    for (label, _, bench, corner), (_, name, figures, error) in zip(jobs, results):
         where = f"{name} {corner.temp:g} C {corner.vdd:g} V"
         shown = ", ".join(f"{key} {figures[key]:.4g}" for key in FIGURES if key in figures) or "no figure"
         lines.append(f"{label:<40} {bench:<7} {where:<18} {shown}" + (f"; stopped: {error}" if error else ""))
-    text = "\n".join(lines) + "\n"
-    Path(__file__).with_suffix(".txt").write_text(text)
-    print(text, end="")
+    runs.publish(__file__, lines)
 
 
 if __name__ == "__main__":

@@ -55,9 +55,9 @@ def main():
             table = runs.variant(base, **changes, **{"timer.resistor_segments": segments})
             text = runs.netlist(table)
             points.append((segments, label, table))
-            jobs += [(with_ammeter(text), "ramp.sp", known["ss_wcs"], [], None),
-                     (with_ammeter(text), "ramp.sp", known["ff_hot_low"], [], None),
-                     (text, "gate.sp", known["ff_cold_bcs"], [], None)]
+            jobs += [(with_ammeter(text), "ramp.sp", known["ss_wcs"]),
+                     (with_ammeter(text), "ramp.sp", known["ff_hot_low"]),
+                     (text, "gate.sp", known["ff_cold_bcs"])]
     results = runs.run_all(jobs)
     low, high = known["ff_cold_bcs"], known["ss_wcs"]
     lines = [runs.stamp("esd_pad_timer.py") + ": timer RC and inverter chain against the clamp",
@@ -73,9 +73,7 @@ def main():
                      f"{ramp_ss['i_ramp_peak_ma']:>10.4f}  {ramp_ss['i_clamp_peak_ma']:>11.4f}  {ramp_ff['i_ramp_peak_ma']:>14.4f}  "
                      f"{ramp_ff['i_clamp_peak_ma']:>15.4f}  {gate['gate_drive_least']:>9.3f}  "
                      f"{gate['gate_lag_mv']:>6.1f}  {gate['gate_1v_ns']:>11.2f}")
-    text = "\n".join(lines) + "\n"
-    Path(__file__).with_suffix(".txt").write_text(text)
-    print(text, end="")
+    runs.publish(__file__, lines)
 
 
 if __name__ == "__main__":

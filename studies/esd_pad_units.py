@@ -16,8 +16,8 @@ def main():
     jobs = []
     for vdd_units, vss_units in POINTS:
         text = runs.netlist(runs.variant(base, **{"diodes.vdd_units": vdd_units, "diodes.vss_units": vss_units}))
-        jobs += [(text, "ac.sp", known["ss"], [], None), (text, "esd.sp", known["ss"], [], None),
-                 (text, "esd.sp", known["ff"], [], None)]
+        jobs += [(text, "ac.sp", known["ss"]), (text, "esd.sp", known["ss"]),
+                 (text, "esd.sp", known["ff"])]
     results = runs.run_all(jobs)
     lines = [runs.stamp("esd_pad_units.py") + ": diode units a side against the pad capacitance",
              "at ss (worst over PAD 0 to 3.3 V) and the 1 A pad voltages at ss and ff, clamp as designed",
@@ -26,9 +26,7 @@ def main():
         ac, esd_ss, esd_ff = results[3 * index:3 * index + 3]
         lines.append(f"{vdd_units:>9}  {vss_units:>9}  {ac['c_pad_ff']:>8.1f}  {ac['c_pad_bias_v']:>8.1f}  "
                      f"{esd_ss['v_pad_pos_v']:>12.3f}  {esd_ss['v_pad_neg_v']:>12.3f}  {esd_ff['v_pad_neg_v']:>12.3f}")
-    text = "\n".join(lines) + "\n"
-    Path(__file__).with_suffix(".txt").write_text(text)
-    print(text, end="")
+    runs.publish(__file__, lines)
 
 
 if __name__ == "__main__":

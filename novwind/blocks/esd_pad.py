@@ -2,10 +2,14 @@
 
 import math
 import tomllib
+from pathlib import Path
 
 from novwind import kit
 
 PORTS = "PAD VDD VSS"
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches" / "esd_pad"
+LIMITS = ROOT / "signoff" / "esd_pad.limits.toml"
 
 
 class DesignError(ValueError):

@@ -11,11 +11,10 @@ import tomllib
 from pathlib import Path
 
 from novwind import kit, sim
+from novwind.blocks.esd_pad import BENCHES, LIMITS
 from novwind.model import stack
 
-ROOT = Path(__file__).resolve().parents[2]
-BENCH = ROOT / "benches" / "esd_pad" / "esd.sp"
-LIMITS = ROOT / "signoff" / "esd_pad.limits.toml"
+BENCH = BENCHES / "esd.sp"
 CORNER = "ss"
 BREAKDOWN_ROW = "BVDSSNHV045"
 BREAKDOWN_SECTION = "2.4"
@@ -46,7 +45,7 @@ def drain_breakdown_v(text=None):
     text = stack.spec_text() if text is None else text
     section = None
     for line in text.split("\n"):
-        heading = re.match(r"^\s{0,3}(\d+\.\d+)\s+\S", line)
+        heading = stack.HEADING.match(line.rstrip())
         if heading:
             section = heading.group(1)
         match = re.search(rf"\b{BREAKDOWN_ROW}\s+V\s+(\d+[.,]\d+)\s", line)

@@ -248,7 +248,7 @@ def spec_text(pdk_root=None):
 
 
 _NUMBER = r"(-?\d+(?:\.\d+)?)"
-_HEADING = re.compile(r"^\s{0,3}(\d+\.\d+)\s+[A-Z][^.]*$")
+HEADING = re.compile(r"^\s{0,3}(\d+\.\d+)\s+[A-Z][^.]*$")
 
 
 def _parse_rows(text, names):
@@ -257,7 +257,7 @@ def _parse_rows(text, names):
     for page in text.split("\f"):
         section = None
         for line in page.split("\n"):
-            heading = _HEADING.match(line.rstrip())
+            heading = HEADING.match(line.rstrip())
             if heading:
                 section = heading.group(1)
                 continue

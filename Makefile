@@ -1,9 +1,10 @@
 PYTHON ?= python3
 SOURCES := $(shell find novwind -name '*.py') pyproject.toml
 DESIGNS = fst fst_q
-LAYOUTS = $(DESIGNS:%=build/gds/%.gds) build/gds/fst_crossing_2.gds build/gds/fst_crossing_4.gds
+LAYOUTS = $(DESIGNS:%=build/gds/%.gds) build/gds/fst_crossing_2.gds build/gds/fst_crossing_4.gds build/gds/esd_pad.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FST_CHECKS = connectivity symmetry direction rules
+PAD_CHECKS = guard_ring rules
 
 .PHONY: all deps test pytest checks esd-checks lvs-kit signoff model search search-q netlists esd-studies clean
 
@@ -31,16 +32,23 @@ build/gds/fst_q.gds: designs/fst_q.toml $(SOURCES) build/deps.stamp
 build/gds/fst_crossing_%.gds: designs/fst.toml $(SOURCES) build/deps.stamp
 	$(PYTHON) -m novwind.blocks.fst designs/fst.toml $@ --crossing $*
 
+# the kit's PCells are placed by klayout, which must be on the path
+build/gds/esd_pad.gds: designs/esd_pad.toml $(SOURCES) build/deps.stamp
+	$(PYTHON) -m novwind.blocks.esd_pad designs/esd_pad.toml $@
+
 test: all
 	$(MAKE) --no-print-directory -k pytest checks esd-checks lvs-kit signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q
 
-checks: $(DESIGNS:%=build/gds/%.gds)
+checks: $(DESIGNS:%=build/gds/%.gds) build/gds/esd_pad.gds
 	status=0; for design in $(DESIGNS); do for check in $(FST_CHECKS); do \
 	    echo "$$check on $$design:"; $(PYTHON) -m novwind.checks.$$check build/gds/$$design.gds || status=1; echo; \
-	    done; done; exit $$status
+	    done; done; \
+	for check in $(PAD_CHECKS); do \
+	    echo "$$check on esd_pad:"; $(PYTHON) -m novwind.checks.$$check build/gds/esd_pad.gds || status=1; echo; \
+	    done; exit $$status
 
 # the pad's 1 A event at the slow corner, and its hand figures beside the benches
 esd-checks: build/deps.stamp
@@ -49,10 +57,12 @@ esd-checks: build/deps.stamp
 	$(PYTHON) -m novwind.esd_hand designs/esd_pad.toml cells/esd_pad.spice || status=1; \
 	exit $$status
 
-lvs-kit: $(DESIGNS:%=build/gds/%.gds)
+lvs-kit: $(DESIGNS:%=build/gds/%.gds) build/gds/esd_pad.gds
 	status=0; for design in $(DESIGNS); do \
 	    $(PYTHON) -m novwind.checks.kit_lvs build/gds/$$design.gds cells/$$design.cdl build/lvs/$$design || status=1; \
-	    done; exit $$status
+	    done; \
+	$(PYTHON) -m novwind.checks.kit_lvs build/gds/esd_pad.gds cells/esd_pad.cdl build/lvs/esd_pad --top esd_pad || status=1; \
+	exit $$status
 
 # Magic's netlist from signoff's pex check is the capacitance comparison
 model: build/gds/fst.gds
@@ -71,10 +81,11 @@ search-q: build/deps.stamp
 # the committed schematic of the pad, from its design file
 netlists: build/deps.stamp
 	$(PYTHON) cells/esd_pad_spice.py designs/esd_pad.toml cells/esd_pad.spice
+	$(PYTHON) cells/esd_pad_spice.py designs/esd_pad.toml cells/esd_pad.cdl
 
 # the studies behind designs/esd_pad.toml, each writing its table beside itself
 esd-studies: build/deps.stamp
-	for study in diodes units clamp timer budget leakage kit; do $(PYTHON) studies/esd_pad_$$study.py || exit 1; done
+	for study in diodes units clamp timer budget leakage kit path; do $(PYTHON) studies/esd_pad_$$study.py || exit 1; done
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

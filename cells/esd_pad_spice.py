@@ -1,6 +1,8 @@
-"""Write the esd_pad subcircuit from its design file.
+"""Write the esd_pad subcircuit from its design file, as SPICE or, for an output named .cdl, as the
+CDL that the kit's KLayout LVS deck reads.
 
     python3 cells/esd_pad_spice.py designs/esd_pad.toml cells/esd_pad.spice
+    python3 cells/esd_pad_spice.py designs/esd_pad.toml cells/esd_pad.cdl
 """
 
 import argparse
@@ -20,7 +22,7 @@ def main(argv=None):
     parser.add_argument("output", type=Path)
     args = parser.parse_args(argv)
     try:
-        text = esd_pad.netlist(esd_pad.read(args.design), args.design.as_posix())
+        text = esd_pad.netlist(esd_pad.read(args.design), args.design.as_posix(), cdl=args.output.suffix == ".cdl")
     except (esd_pad.DesignError, kit.KitError) as error:
         print(f"esd_pad_spice: {error}", file=sys.stderr)
         return 2

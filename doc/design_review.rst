@@ -184,7 +184,7 @@ Second review
        is small and does not yet include the crossings and leads as drawn (the third review
        found that they take it under 0.7, finding R1). The model, the rf bench and the search
        will take K from the Neumann M over sqrt(L1 L2) at each stack corner, never from the
-       formula, summed over the centrelines and via hops that ``novwind.checks.coils``
+       formula, summed over the centrelines and via hops that ``novwind.layout.coils``
        recovers from the GDS. The model, the rf bench and the search do so
        (``novwind.model.fst``, ``novwind.model.bench``, ``novwind.search``).
      - The run of ``studies/coupling_neumann.py`` recorded in

@@ -5,6 +5,7 @@ import klayout.db as db
 
 from novwind import kit
 from novwind.checks import connectivity
+from novwind.layout import reader
 
 CASES = Path(__file__).resolve().parent / "cases" / "fst_layout_edits.toml"
 
@@ -92,7 +93,7 @@ def apply(layout, top, edits, source):
 
 def _keep_net(layout, top, name, source):
     # everything off the labelled net goes, and so do labels on other nets
-    extraction = connectivity.extract_nets(source)
+    extraction = reader.extract_nets(source)
     net = next(net for label, _, _, net in extraction.labels if label == name)
     kept_labels = {label for label, _, _, other in extraction.labels if other and other.cluster_id == net.cluster_id}
     for layer_name in kit.METALS + kit.VIAS:

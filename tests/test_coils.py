@@ -5,7 +5,7 @@ import pytest
 
 from novwind import kit
 from novwind.blocks import fst
-from novwind.checks import coils
+from novwind.layout import coils
 from tests.conftest import VARIANTS
 
 

@@ -3,6 +3,7 @@ import math
 import pytest
 
 from novwind.checks import direction
+from novwind.layout import coils
 from tests.conftest import VARIANTS
 from tests.layout_edits import assert_case_fails, cases
 
@@ -12,7 +13,7 @@ def test_built_transformer_runs_one_way(fst_gds):
     assert report.passed, report.lines()
     for name, segments in report.coils.items():
         assert {segment.sense for segment in segments} == {1, 0}, name
-        assert {segment.quadrant for segment in segments if segment.sense} == set(direction.QUADRANTS)
+        assert {segment.quadrant for segment in segments if segment.sense} == set(coils.QUADRANTS)
 
 
 @pytest.mark.parametrize("case", cases("direction"), ids=lambda case: case["name"])
@@ -25,7 +26,7 @@ def _segment(angle_degrees, tilt_degrees, radius=50.0, length=4.0):
     x, y = radius * math.cos(math.radians(angle_degrees)), radius * math.sin(math.radians(angle_degrees))
     heading = math.radians(angle_degrees + tilt_degrees)
     dx, dy = 0.5 * length * math.cos(heading), 0.5 * length * math.sin(heading)
-    return direction.classify("TopMetal2", (x - dx, y - dy), (x + dx, y + dy), (0.0, 0.0))
+    return coils.classify("TopMetal2", (x - dx, y - dy), (x + dx, y + dy), (0.0, 0.0))
 
 
 @pytest.mark.parametrize("angle", [0.0, 45.0, 90.0, 180.0, 315.0])

@@ -6,6 +6,7 @@ import pytest
 from novwind import kit
 from novwind.blocks import fst
 from novwind.checks import connectivity, direction, symmetry
+from novwind.layout import reader
 from tests.conftest import ROOT, kit_drc, patched_layout, read_layout, region
 
 FAULTS = ROOT / "tests" / "faults"
@@ -46,7 +47,7 @@ def quarter_gds(layouts):
 
 def coil_layers(path):
     # conducting shapes of the net under each port label, layer by layer
-    extraction = connectivity.extract_nets(path)
+    extraction = reader.extract_nets(path)
     layers = {**extraction.metals, **extraction.cuts}
     coils = {}
     for name, metal, _, net in extraction.labels:

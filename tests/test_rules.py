@@ -155,7 +155,7 @@ def test_command_line_exit_codes(fst_gds, tmp_path, capsys):
     assert rules.main([str(fst_gds)]) == 0
     output = capsys.readouterr().out.strip().splitlines()
     assert output[-1] == "rules: PASS"
-    assert [line.split()[0] for line in output[1:-1]] == RULE_NAMES
+    assert [line.split()[0] for line in output[1:-1]] == RULE_NAMES + ["rule", "LU.b"]
 
     case = next(case for case in CASES if case["rule"] == "TM2.bR" and case["violation"])
     path = write_layout(tmp_path / "tm2.gds", [("TopMetal2", box) for box in case_boxes(case)])

@@ -2,7 +2,8 @@
 import klayout.db as db
 import pytest
 
-from novwind.checks import coils, symmetry
+from novwind.checks import symmetry
+from novwind.layout import coils
 from tests.conftest import VARIANTS
 from tests.layout_edits import assert_case_fails, cases
 

@@ -1,28 +1,10 @@
 import argparse
-import math
 import sys
 from dataclasses import dataclass, field
 
-from novwind.checks import coils
+from novwind.layout import coils
 
-# a step, a lead or a lane jog runs along the normal of its octagon side
-RADIAL_DEGREES = 5.0
-QUADRANTS = ("NE", "NW", "SW", "SE")
 SENSES = {1: "counter-clockwise", -1: "clockwise"}
-
-
-@dataclass
-class Segment:
-    layer: str
-    start: tuple
-    end: tuple
-    quadrant: str
-    sense: int
-    apothem: float
-
-    @property
-    def length(self):
-        return math.hypot(self.end[0] - self.start[0], self.end[1] - self.start[1])
 
 
 @dataclass
@@ -40,7 +22,7 @@ class Report:
             result.append(f"{'coil':8s} {'quadrant':8s} {'ccw':>4s} {'ccw um':>9s} {'cw':>4s} {'cw um':>9s} "
                           f"{'radial':>6s} {'radial um':>9s}")
         for name, segments in self.coils.items():
-            for quadrant in QUADRANTS:
+            for quadrant in coils.QUADRANTS:
                 here = [segment for segment in segments if segment.quadrant == quadrant]
                 counts = []
                 for sense in (1, -1, 0):
@@ -50,32 +32,6 @@ class Report:
         result += [f"direction: FAIL: {problem}" for problem in self.problems]
         result.append("direction: PASS" if self.passed else f"direction: FAIL ({len(self.problems)} problems)")
         return result
-
-
-def _normal(x, y):
-    # outward normal of the octagon side nearest the point
-    angle = round(math.atan2(y, x) / (math.pi / 4)) * (math.pi / 4)
-    return math.cos(angle), math.sin(angle)
-
-
-def _quadrant(x, y):
-    angle = math.degrees(math.atan2(y, x)) % 360
-    return QUADRANTS[min(3, int(angle // 90))]
-
-
-def classify(layer, start, end, centre):
-    x = 0.5 * (start[0] + end[0]) - centre[0]
-    y = 0.5 * (start[1] + end[1]) - centre[1]
-    dx, dy = end[0] - start[0], end[1] - start[1]
-    length = math.hypot(dx, dy)
-    normal_x, normal_y = _normal(x, y)
-    along = abs(dx * normal_x + dy * normal_y) / length
-    apothem = x * normal_x + y * normal_y
-    if along >= math.cos(math.radians(RADIAL_DEGREES)):
-        sense = 0
-    else:
-        sense = 1 if x * dy - y * dx > 0 else -1
-    return Segment(layer, start, end, _quadrant(x, y), sense, apothem)
 
 
 def judge(named_segments):
@@ -94,7 +50,7 @@ def judge(named_segments):
         senses[name] = sense
         against = [segment for segment in turning if segment.sense == -sense]
         if against:
-            places = sorted({segment.quadrant for segment in against}, key=QUADRANTS.index)
+            places = sorted({segment.quadrant for segment in against}, key=coils.QUADRANTS.index)
             report.problems.append(
                 f"coil {name}: {len(against)} segments ({sum(s.length for s in against):.2f} um) run {SENSES[-sense]} "
                 f"against its {SENSES[sense]} sense, in quadrant {', '.join(places)}")
@@ -115,7 +71,7 @@ def check(path):
         return Report(problems=[str(error)])
     if recovery.problems:
         return Report(problems=recovery.problems)
-    named = [(coil.name, [classify(layer, start, end, recovery.centre) for layer, start, end in coil.segments()])
+    named = [(coil.name, [coils.classify(layer, start, end, recovery.centre) for layer, start, end in coil.segments()])
              for coil in recovery.coils]
     return judge(named)
 

@@ -1,10 +1,13 @@
+import math
 import sys
 from dataclasses import dataclass, field
 
 import klayout.db as db
+import numpy as np
 
 from novwind import kit
-from novwind.checks import connectivity, run_command
+from novwind.checks import run_command
+from novwind.layout import reader
 
 # rule name, layer, key of the rule in the kit's rule file
 WIDE_LINE_RULES = (
@@ -14,6 +17,9 @@ WIDE_LINE_RULES = (
     # the kit's deck leaves TopMetal2 under the inductor marker (ind_drw) out of TM2.bR, this check does not
     ("TM2.bR", "TopMetal2", "TM2.bR"),
 )
+
+# latch-up, its distance read from the kit's rule table as LU_b
+LATCHUP_RULE = "LU.b"
 
 
 @dataclass(frozen=True)
@@ -33,9 +39,20 @@ class Finding:
 
 
 @dataclass
+class Latchup:
+    limit_nm: int
+    areas: int = 0
+    ties: int = 0
+    offending: int = 0
+    worst: tuple = None
+    distance_nm: float = None
+
+
+@dataclass
 class Report:
     findings: list = field(default_factory=list)
     problems: list = field(default_factory=list)
+    latchup: Latchup = None
 
     @property
     def passed(self):
@@ -45,12 +62,18 @@ class Report:
         header = ("rule", "layer", "space um", "wider than um", "run above um", "violations", "first at um")
         result = []
         if self.findings:
-            rows = [header] + [_row(finding) for finding in self.findings]
-            widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
-            result = ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+            result = _table([header] + [_row(finding) for finding in self.findings])
+        if self.latchup:
+            result += _table([("rule", "N+ areas", "ties", "within um", "offending", "farthest at um", "distance um"),
+                              _latchup_row(self.latchup)])
         result += [f"rules: FAIL: {problem}" for problem in self.problems]
         result.append("rules: PASS" if self.passed else f"rules: FAIL ({len(self.problems)} problems)")
         return result
+
+
+def _table(rows):
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    return ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
 
 
 def _um(value_nm):
@@ -61,6 +84,15 @@ def _row(finding):
     rule = finding.rule
     first = f"({_um(finding.first[0])}, {_um(finding.first[1])})" if finding.first else "-"
     return (rule.name, rule.layer, _um(rule.space_nm), _um(rule.wide_nm), _um(rule.run_nm), str(finding.count), first)
+
+
+def _latchup_row(latchup):
+    worst = f"({_um(latchup.worst[0])}, {_um(latchup.worst[1])})" if latchup.worst else "-"
+    if latchup.distance_nm is not None:
+        distance = f"{latchup.distance_nm / 1000:.3f}"
+    else:
+        distance = "no tie" if latchup.offending else "-"
+    return (LATCHUP_RULE, str(latchup.areas), str(latchup.ties), _um(latchup.limit_nm), str(latchup.offending), worst, distance)
 
 
 def wide_rules(kit_name=kit.KIT_NAME):
@@ -91,7 +123,7 @@ def topmetal2_wide_space(layout, cell):
 
 
 def read_layout(path):
-    layout, top = connectivity.read_layout(path)
+    layout, top = reader.read_layout(path)
     if abs(layout.dbu - 0.001) > 1e-12:
         raise ValueError(f"{path} has a database unit of {layout.dbu:g} um, expected 0.001")
     return layout, top
@@ -117,6 +149,77 @@ def measure(layout, top, rules, kit_name=kit.KIT_NAME):
     return findings
 
 
+def grown(region, distance):
+    # grown by a disc, not by sized(), whose square corners would reach 41 % further along the diagonal;
+    # the disc's corners lie on the circle and its sides fall under 1 database unit inside it
+    if distance < 1:
+        raise ValueError(f"cannot grow a region by {distance} database units")
+    sides = 8 * math.ceil(math.pi / math.acos(1 - 1 / distance) / 8)
+    angles = 2 * math.pi * np.arange(sides) / sides
+    disc = db.Polygon([db.Point(round(distance * math.cos(angle)), round(distance * math.sin(angle))) for angle in angles])
+    result = region.minkowski_sum(disc)
+    result.merge()
+    return result
+
+
+def distances(points, region):
+    # from each point to the nearest edge of the region, in database units
+    segments = np.array([(edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y) for edge in region.edges().each()], dtype=float)
+    start, direction = segments[:, :2], segments[:, 2:] - segments[:, :2]
+    length = np.maximum((direction ** 2).sum(axis=1), 1e-12)
+    points = np.asarray(points, dtype=float)
+    result = np.empty(len(points))
+    for first in range(0, len(points), 256):
+        chunk = points[first:first + 256, None, :]
+        along = np.clip(((chunk - start) * direction).sum(axis=2) / length, 0, 1)
+        nearest = start + along[..., None] * direction
+        result[first:first + 256] = np.sqrt(((chunk - nearest) ** 2).sum(axis=2)).min(axis=1)
+    return result
+
+
+def latchup_regions(layout, top, kit_name=kit.KIT_NAME):
+    activ, psd, nwell, contact = (_metal(layout, top, name, kit_name) for name in ("Activ", "pSD", "NWell", "Cont"))
+    nplus = (activ - psd - nwell).merged()
+    ties = ((activ & psd) - nwell).merged().overlapping(contact)
+    return nplus, ties
+
+
+def measure_latchup(layout, top, kit_name=kit.KIT_NAME):
+    nplus, ties = latchup_regions(layout, top, kit_name)
+    latchup = Latchup(kit.rule_nm(LATCHUP_RULE, kit_name), nplus.count(), ties.count())
+    if nplus.is_empty():
+        return latchup
+    beyond = nplus.dup() if ties.is_empty() else nplus - grown(ties, latchup.limit_nm)
+    if beyond.is_empty():
+        return latchup
+    beyond.merge()
+    latchup.offending = nplus.overlapping(beyond).count()
+
+    # the farthest point of an uncovered part is looked for at its corners and at its box centre
+    points = []
+    for polygon in beyond.each():
+        points += [(point.x, point.y) for point in polygon.each_point_hull()]
+        centre = polygon.bbox().center()
+        if polygon.inside(centre):
+            points.append((centre.x, centre.y))
+    if ties.is_empty():
+        latchup.worst = min(points, key=lambda point: (point[1], point[0]))
+        return latchup
+    reach = distances(points, ties)
+    index = min(range(len(points)), key=lambda index: (-round(reach[index], 3), points[index][1], points[index][0]))
+    latchup.worst, latchup.distance_nm = points[index], float(reach[index])
+    return latchup
+
+
+def _latchup_problem(latchup):
+    where = f"({_um(latchup.worst[0])}, {_um(latchup.worst[1])}) um"
+    if latchup.distance_nm is None:
+        return (f"{LATCHUP_RULE}: {latchup.offending} N+ areas outside NWell and no substrate tie "
+                f"(Activ under pSD, outside NWell, with a Cont), first at {where}")
+    return (f"{LATCHUP_RULE}: {latchup.offending} N+ areas outside NWell reach beyond {_um(latchup.limit_nm)} um "
+            f"of a substrate tie, farthest {latchup.distance_nm / 1000:.3f} um at {where}")
+
+
 def _problem(finding):
     rule = finding.rule
     return (f"{rule.name} on {rule.layer}: {finding.count} spaces under {_um(rule.space_nm)} um beside lines wider than "
@@ -128,16 +231,27 @@ def check(path, kit_name=kit.KIT_NAME):
     try:
         rules = wide_rules(kit_name)
         layout, top = read_layout(path)
-        report.findings = measure(layout, top, rules, kit_name)
     except (OSError, ValueError, kit.KitError) as error:
         report.problems.append(str(error))
         return report
+    try:
+        report.findings = measure(layout, top, rules, kit_name)
+    except (ValueError, kit.KitError) as error:
+        report.problems.append(str(error))
     report.problems += [_problem(finding) for finding in report.findings if finding.count]
+
+    try:
+        report.latchup = measure_latchup(layout, top, kit_name)
+    except (ValueError, kit.KitError) as error:
+        report.problems.append(str(error))
+    else:
+        if report.latchup.offending:
+            report.problems.append(_latchup_problem(report.latchup))
     return report
 
 
 def main(argv=None):
-    return run_command(check, "novwind-rules", "wide-line space rules of the kit, measured on a layout", argv)
+    return run_command(check, "novwind-rules", "wide-line space rules and LU.b of the kit, measured on a layout", argv)
 
 
 if __name__ == "__main__":

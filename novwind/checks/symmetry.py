@@ -4,7 +4,8 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from novwind import kit
-from novwind.checks import coils, run_command
+from novwind.checks import run_command
+from novwind.layout import coils
 
 # centrelines of mirrored coils agree to rounding; a grid step is a real difference
 LENGTH_TOLERANCE_UM = 0.005

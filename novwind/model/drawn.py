@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from novwind import kit
-from novwind.checks import coils, direction
+from novwind.layout import coils
 
 # a chord this long across a run always leaves its trace
 CHORD_UM = 60.0
@@ -105,7 +105,7 @@ def _runs(coil, centre):
         width = _chord(coil.polygons[metal], middle, unit)
         if width is None or width <= 0:
             raise DrawnError(f"coil {coil.name}: no {metal} across the run at ({middle[0]:.3f}, {middle[1]:.3f}) um")
-        runs.append((metal, start, end, width, direction.classify(metal, start, end, centre)))
+        runs.append((metal, start, end, width, coils.classify(metal, start, end, centre)))
     return runs
 
 

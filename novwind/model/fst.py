@@ -9,7 +9,7 @@ import klayout.db as db
 import numpy as np
 
 from novwind import kit
-from novwind.checks import coils as coil_recovery
+from novwind.layout import coils as coil_recovery
 from novwind.model import drawn, magic, neumann, spice, stack
 
 MU0_NH_PER_UM = 4e-4 * math.pi

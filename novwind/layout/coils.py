@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from novwind import kit
-from novwind.checks.connectivity import extract_nets
+from novwind.layout.reader import extract_nets
 
 FST_COILS = (("P1", "P3"), ("P2", "P4"))
 TOP_METAL = "TopMetal2"
@@ -14,6 +14,9 @@ TOP_METAL = "TopMetal2"
 WIDEST_TRACE_NM = 30000
 # vias further apart than this belong to separate stacks
 STACK_GAP_NM = 2000
+# a step, a lead or a lane jog runs along the normal of its octagon side
+RADIAL_DEGREES = 5.0
+QUADRANTS = ("NE", "NW", "SW", "SE")
 
 
 class RecoveryError(ValueError):
@@ -407,3 +410,43 @@ def recover(path, coils=FST_COILS):
         except RecoveryError as error:
             recovery.problems.append(str(error))
     return recovery
+
+
+@dataclass
+class Segment:
+    layer: str
+    start: tuple
+    end: tuple
+    quadrant: str
+    sense: int
+    apothem: float
+
+    @property
+    def length(self):
+        return math.hypot(self.end[0] - self.start[0], self.end[1] - self.start[1])
+
+
+def _normal(x, y):
+    # outward normal of the octagon side nearest the point
+    angle = round(math.atan2(y, x) / (math.pi / 4)) * (math.pi / 4)
+    return math.cos(angle), math.sin(angle)
+
+
+def _quadrant(x, y):
+    angle = math.degrees(math.atan2(y, x)) % 360
+    return QUADRANTS[min(3, int(angle // 90))]
+
+
+def classify(layer, start, end, centre):
+    x = 0.5 * (start[0] + end[0]) - centre[0]
+    y = 0.5 * (start[1] + end[1]) - centre[1]
+    dx, dy = end[0] - start[0], end[1] - start[1]
+    length = math.hypot(dx, dy)
+    normal_x, normal_y = _normal(x, y)
+    along = abs(dx * normal_x + dy * normal_y) / length
+    apothem = x * normal_x + y * normal_y
+    if along >= math.cos(math.radians(RADIAL_DEGREES)):
+        sense = 0
+    else:
+        sense = 1 if x * dy - y * dx > 0 else -1
+    return Segment(layer, start, end, _quadrant(x, y), sense, apothem)

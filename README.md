@@ -327,7 +327,7 @@ Table II computes 2.999 nH and measures 2.933 nH). The Neumann k is 0.855 beside
 
 ## Checks
 
-Every check reads the GDS alone. The symmetry and direction checks share `novwind.checks.coils`,
+Every check reads the GDS alone. The symmetry and direction checks share `novwind.layout.coils`,
 which takes each coil's own net from the connectivity extraction (the net of P1 and the net of
 P2), keeps its polygons per layer and its via count per via layer, and recovers its centreline
 from those polygons. Each pair of facing parallel sides of a trace gives the midline between
@@ -343,6 +343,8 @@ the corners of such a link. The generator's own segment list is never read.
 | `novwind.checks.symmetry` | each coil's own net and centreline | coil 2 is not coil 1 turned 180 degrees about the octagon's centre on any layer (XOR), the centreline length on a metal differs by more than 5 nm, a via count differs, a port does not land on its partner, or a coil is open |
 | `novwind.checks.direction` | each coil's centreline, walked from its first port | a segment turns against its coil's sense, the two coils turn opposite ways, or a coil runs outward from its first port |
 | `novwind.checks.rules` | the metal layers of the GDS | a wide-line space rule is broken (see below) |
+| `novwind.checks.rules` (LU.b) | Activ, pSD, NWell and Cont | a part of an N+ area outside NWell lies more than 20 um from every substrate tie (Activ under pSD, outside NWell, with a Cont) |
+| `novwind.checks.guard_ring` | every Metal1 label of the top cell and the ring of tap Activ under it | no ring is labelled, a Metal1 label lies on no Activ, or a ring's Activ is not one closed loop, is neither a ptap nor an ntap, has two neighbouring contacts more than one contact pitch (0.34 um) apart, or its Metal1 is not a closed loop that covers every contact |
 | `novwind.checks.kit_lvs` | the kit's KLayout LVS deck on the GDS and `cells/fst.cdl` | the deck's verdict line is not a match |
 | `novwind.checks.esd` | the esd bench on a pad netlist at ss | v_pad_pos_v passes 6 V or v_rail_peak_v passes 5.3 V |
 | kit DRC | the crossing cell alone at 2 and 4 tracks | the kit's deck reports anything |
@@ -370,8 +372,10 @@ from the DRC deck's rule table:
 | Mn.f | Metal2 to Metal5 | 0.6 | 10 | 10 |
 | TM2.bR | TopMetal2 | 5 | 5 | 50 |
 
-LU.b (N+ areas outside NWell within 20 um of a substrate tie) comes with the pad, the first block
-that draws N+ areas.
+The same script measures LU.b. Ties are grown by a disc rather than sized, so the distance is
+Euclidean round their corners, and the table gives the farthest corner or centre of the part
+left uncovered. The kit's deck flags only an N+ area that no grown tie touches, so this check is
+the stricter of the two.
 
 Each deliberate test bug is a patch in `tests/faults/` that signoff applies to a copy of the
 project. The copy is rebuilt, and the named check must fail on it with a fixed message.
@@ -392,8 +396,8 @@ of L mismatch on that copy at the nominal corner and the symmetry check fails it
 Both of the last two copies keep exactly two nets and leave the other coil unchanged
 (`tests/test_faults.py`). The underpass_thinner copy passes the kit's DRC in the same tests, and
 the reverse_quadrant copy passed it in one run outside them. The test inputs of the own checks are in `tests/cases/`: the
-edited copies of the built transformer that the symmetry and direction checks must fail, and the
-wide-line cases of the rule script.
+edited copies of the built transformer that the symmetry and direction checks must fail, the
+wide-line and LU.b cases of the rule script, and the guard-ring cases.
 
 signoff's own LVS refuses `cells/fst.cdl` itself, before any extraction is compared ("the
 schematic holds ideal elements, which can't be drawn: R1, R2"), and Magic extracts each marker
@@ -405,7 +409,7 @@ status 0 on a mismatch, so `novwind.checks.kit_lvs` judges only by the deck's ve
 
 | folder | contents |
 |---|---|
-| novwind/ | the library: kit facts, geometry primitives, blocks, checks, models |
+| novwind/ | the library: kit facts, geometry primitives, blocks, layout reader, checks, models |
 | designs/ | the parameter set of each block |
 | cells/ | schematics of each block, and the script that writes the pad's from its design |
 | benches/ | the ngspice benches that signoff runs on each block |

@@ -9,9 +9,9 @@ it and the test or run that now covers it. Where the part a finding concerns is 
 written yet, the row says so and the part stands on ``signoff/pending``.
 
 fst (the transformer), its geometry checks, its subcircuit model per stack corner, the
-two-port extraction, the rf bench and the least-area search are built. esd_pad is designed and
-signed off on its schematic, and its layout is not drawn yet. cal_mux and the views are not
-built.
+two-port extraction, the rf bench and the least-area search are built. esd_pad is designed,
+drawn and clean in DRC and LVS, and it waits on an extraction of the drawn pad. cal_mux and the
+views are not built.
 
 First review
 ------------
@@ -306,7 +306,8 @@ Fourth review
      - medium
      - The clamp is 4.8 mm, 0.684 V under 6 V at ss, 125 C, wcs. A written budget of 0.15 ohm
        from the pad to the diodes, 0.20 ohm from the diodes to the clamp and 0.15 ohm from the
-       clamp to VSS reads 5.84 V. The layout draws to it, and the pad is measured on its
-       extraction once it is drawn.
-     - ``studies/esd_pad_budget.txt``, ``doc/esd_pad.md``; ``missing:esd_pad:pex`` until the
-       pad is drawn.
+       clamp to VSS reads 5.84 V. The drawn pad's hand sum reads 0.116, 0.157 and 0.091 ohm
+       at wcs and 125 C, each inside its budget; the pad is measured on its extraction once
+       that exists.
+     - ``studies/esd_pad_budget.txt``, ``studies/esd_pad_path.txt``, ``doc/esd_pad.md``;
+       ``esd_pad:pex`` until the drawn pad is extracted.

@@ -1,11 +1,13 @@
-"""Hand sum of the drawn 1 A path of esd_pad, segment by segment, against its resistance budget.
+"""Hand sum of the drawn 1 A path of esd_pad, segment by segment, against its resistance budget, and
+the plot of the drawn pad for its report.
 
-    python3 studies/esd_pad_path.py        writes studies/esd_pad_path.txt
+    python3 studies/esd_pad_path.py        writes studies/esd_pad_path.txt and doc/esd_pad_layout.png
 """
 
 import datetime
 import re
 import sys
+import tempfile
 from pathlib import Path
 
 if __package__ in (None, ""):
@@ -20,6 +22,7 @@ from novwind.geometry.via_stack import via_array  # noqa: E402
 from novwind.model import stack  # noqa: E402
 
 TABLE = Path(__file__).with_suffix(".txt")
+PLOT = Path(__file__).resolve().parents[1] / "doc" / "esd_pad_layout.png"
 HOT_C = 125.0
 ROOM_C = 25.0
 TC_ROWS = {"Metal1": "TC1RSMET1", "Metal2": "TC1RSMET2", "Metal3": "TC1RSMET3", "Metal4": "TC1RSMET4",
@@ -162,8 +165,23 @@ NAMES = {"pad": "pad metal and its exit to the VDD diode anodes", "rail": "VDD d
          "vss": "clamp sources to the VSS pin"}
 
 
+def plot(drawn):
+    import klayout.lay as lay
+
+    with tempfile.TemporaryDirectory() as scratch:
+        gds = Path(scratch) / "esd_pad.gds"
+        esd_pad.write_gds(drawn.cell, gds)
+        view = lay.LayoutView()
+        view.load_layout(str(gds), True)
+        view.load_layer_props(str(kit.kit_root() / kit.LAYER_PROPERTIES))
+        view.max_hier()
+        view.zoom_fit()
+        view.save_image(str(PLOT), 1400, 800)
+
+
 def main():
     drawn = esd_pad.build(runs.design())
+    plot(drawn)
     rows = []
     figures = {}
     for label, corner, temperature in (("nominal, 25 C", stack.NOMINAL, ROOM_C), ("wcs, 125 C", stack.THIN, HOT_C)):

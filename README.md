@@ -5,14 +5,14 @@ transformer (fst), an ESD-protected RF pad (esd_pad) and a 2:1 calibration mux (
 blocks are built from a small set of layout primitives (via stacks, octagonal spiral segments,
 guard rings, diode and MOS finger arrays), so a coil or a pad is regenerated rather than redrawn.
 
-fst is drawn and signed off. esd_pad is designed at transistor level and signed off on its
-schematic until it is drawn, and cal_mux is not built yet. Every part of the specification that is
-not built or not met yet is a row of `signoff/pending`.
+fst is drawn and signed off. esd_pad is drawn, clean in the kit's DRC and in LVS, and its rows wait
+on an extraction of the drawn pad, and cal_mux is not built yet. Every part of the specification
+that is not built or not met yet is a row of `signoff/pending`.
 
 ## Set-up
 
     make         # installs the Python packages, builds every layout into build/
-    make test    # pytest, the own checks, the kit LVS run on fst, and signoff run on every block
+    make test    # pytest, the own checks, the kit LVS runs on fst and esd_pad, and signoff run on every block
 
 Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and the `klayout` binary on
 the path. `make` installs the packages listed in `pyproject.toml` into the Python that runs it
@@ -212,9 +212,20 @@ sg13_hv inverters turn on during a fast event. `designs/esd_pad.toml` holds its 
 benches in `benches/esd_pad/`, the studies that sized it and its figures at every corner are in
 `doc/esd_pad.md`.
 
-`signoff run signoff/esd_pad.toml` measures every row at tt, ss and ff on the schematic, because
-the pad is not drawn yet, and ends SIGNOFF OPEN with both binding rows met on the schematic. The
-own esd check (`python3 -m novwind.checks.esd cells/esd_pad.spice`) runs the esd bench at ss and
+`make` draws the pad into `build/gds/esd_pad.gds` (`python3 -m novwind.blocks.esd_pad
+designs/esd_pad.toml build/gds/esd_pad.gds`). The kit's PCells (the ESD units, sg13_hv MOS, rppd
+and cap_cmim) are placed by a script that `klayout -zz` runs and read back into gdstk. Each group of
+devices sits in a guard ring of `novwind.geometry.guard_ring`, the diode units are placed by
+`novwind.geometry.diode_array` and the MOS devices, with their fingers strapped, by
+`novwind.geometry.mos_array`. The floorplan, the resistance of the drawn 1 A path against its
+budget and the sign-off of the drawing are in `doc/esd_pad.md`.
+
+`signoff run signoff/esd_pad.toml` passes drc and lvs on the drawn pad. Magic cannot extract the
+ESD units, so pex and with it every specification row wait on an extraction of the project's own,
+and the run ends SIGNOFF OPEN on those rows of `signoff/pending`. The rows were met on the
+schematic before the pad was drawn (`doc/esd_pad.md`). `cells/esd_pad.cdl` is the same netlist
+written by device letter, which the kit's KLayout LVS deck reads (`make lvs-kit`). The own esd
+check (`python3 -m novwind.checks.esd cells/esd_pad.spice`) runs the esd bench at ss and
 fails when the pad passes 6 V or the rail passes 5.3 V, the minimum drain breakdown of the
 sg13_hv_nmos in section 2.4 of the SG13G2 Process Specification, which the check reads from the
 kit. `python3 -m novwind.esd_hand designs/esd_pad.toml cells/esd_pad.spice` sets hand figures and
@@ -345,14 +356,15 @@ the corners of such a link. The generator's own segment list is never read.
 | `novwind.checks.rules` | the metal layers of the GDS | a wide-line space rule is broken (see below) |
 | `novwind.checks.rules` (LU.b) | Activ, pSD, NWell and Cont | a part of an N+ area outside NWell lies more than 20 um from every substrate tie (Activ under pSD, outside NWell, with a Cont) |
 | `novwind.checks.guard_ring` | every Metal1 label of the top cell and the ring of tap Activ under it | no ring is labelled, a Metal1 label lies on no Activ, or a ring's Activ is not one closed loop, is neither a ptap nor an ntap, has two neighbouring contacts more than one contact pitch (0.34 um) apart, or its Metal1 is not a closed loop that covers every contact |
-| `novwind.checks.kit_lvs` | the kit's KLayout LVS deck on the GDS and `cells/fst.cdl` | the deck's verdict line is not a match |
+| `novwind.checks.kit_lvs` | the kit's KLayout LVS deck on the GDS and `cells/fst.cdl` or `cells/esd_pad.cdl` | the deck's verdict line is not a match |
 | `novwind.checks.esd` | the esd bench on a pad netlist at ss | v_pad_pos_v passes 6 V or v_rail_peak_v passes 5.3 V |
 | kit DRC | the crossing cell alone at 2 and 4 tracks | the kit's deck reports anything |
 | `signoff run signoff/fst.toml` | kit DRC, LVS, extraction, the specification rows, the faults | see `signoff help` |
 
 Each own check of a layout runs as `python3 -m novwind.checks.NAME GDS` (the esd check takes a netlist), prints its table and a last line
-ending in PASS or FAIL, and exits non-zero on a failure. `make checks` runs the four own checks
-on `build/gds/fst.gds`, and `make test` runs `make checks` between pytest and the kit LVS run.
+ending in PASS or FAIL, and exits non-zero on a failure. `make checks` runs the connectivity,
+symmetry, direction and rule checks on both transformers and the guard-ring and rule checks on
+`build/gds/esd_pad.gds`, and `make test` runs `make checks` between pytest and the kit LVS runs.
 
 The direction check takes the sense of a segment from the cross product of its midpoint (about
 the octagon's centre) and its direction. A segment within 5 degrees of the normal of the octagon
@@ -388,6 +400,7 @@ project. The copy is rebuilt, and the named check must fail on it with a fixed m
 | underpass_thinner | coil 2's underpass on Metal4 instead of TopMetal1, its inner stack on a TopMetal2 tab inside the innermost track, clear of coil 1's Metal5 | symmetry |
 | underpass_thinner_rdc | the same copy | the rdc_mismatch row through the rf bench |
 | clamp_narrow | the pad's clamp with 4 units instead of 12 (1.6 mm), so +1 A drives the pad to 7.2 V at ss | the own esd check (`pad voltage over 6 V`) |
+| clamp_ring_broken | the pad's clamp ring with a 2 um slot through every layer of its north side | the guard-ring check (`ring VSS at (179.49, -3) um is open`) |
 
 The patch `tests/faults/secondary_lead_longer.patch`, which draws coil 2's outer lead 80 um
 longer, is applied by `tests/test_bench.py` rather than by signoff. The rf bench reads 1.90 %

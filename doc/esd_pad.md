@@ -52,6 +52,94 @@ its saturation current. The rail must stay under 5.3 V, the minimum drain breakd
 sg13_hv_nmos (SG13G2 Process Specification, section 2.4, row BVDSSNHV045), which the PSP model
 does not contain.
 
+## Layout
+
+`make` draws the pad into `build/gds/esd_pad.gds` from `designs/esd_pad.toml` (`python3 -m
+novwind.blocks.esd_pad designs/esd_pad.toml build/gds/esd_pad.gds`). Every device is a kit PCell of
+the SG13_dev library, placed by a script that KLayout runs in batch mode and read back into gdstk.
+The pad, the guard rings, the finger straps, the via stacks and the wiring are drawn by the library.
+The drawing as committed is 341.38 x 191.39 um, 65,337 um2 (run of `studies/esd_pad_path.py`,
+2026-12-25 11:44 UTC, which also wrote the plot below).
+
+![the drawn esd_pad](esd_pad_layout.png)
+
+| group | devices | placement | guard ring |
+|---|---|---|---|
+| pad | none | 80 x 80 um of TopMetal2, the opening 2.1 um inside it, at the west | none |
+| VDD diodes | 4 x diodevdd_2kv | one row east of the pad, to the north | P+ to VSS |
+| VSS diodes | 2 x diodevss_2kv | one row under the VDD units | P+ to VSS |
+| clamp | 12 x sg13_hv_nmos, 40 fingers of 10 um | two columns of six, a substrate tie between them | P+ to VSS |
+| chain nmos | the three stages' nmos | one row east of the clamp | P+ to VSS |
+| chain pmos | the three stages' pmos, turned over | one row above the nmos, in one N-well | N+ to VDD |
+| timer | 10 + 1 rppd segments, the cap_cmim | under the VSS bus, the capacitor at the east end | P+ to VSS |
+
+Every Activ lies at least 11.2 um from the opening (the kit's recommended Pad.d1R), and no TopVia2
+lies under it. The diode units come in pairs, one the mirror of the other, that share their rail
+spine on Metal2. Neighbouring pairs stand apart by what puts their PAD spines exactly on each other
+(0.64 um for diodevdd_2kv, 0.56 um for diodevss_2kv, where NWell fills the gap to keep NW.b).
+Each MOS unit has its sources joined on a Metal1 and Metal2 bar under the fingers, its drains
+through Via1 columns to a Metal2 bar above them, and its gates on a poly strap with a Metal1 strap
+that reaches west to a Via1 landing. Each clamp column lies within 19.2 um of a substrate tie, the
+ring on one side and the tie between the columns on the other, so LU.b holds without a ring per
+unit.
+
+The 1 A path runs on the upper metals. The pad's exit is TopMetal2 over TopMetal1, joined by
+TopVia2 outside the opening, with a finger over each PAD spine, and each PAD comb is taken to
+TopMetal1 by via stacks over its whole area. The VDD spines rise on Metal3 to TopMetal1 to a plate
+per spine under the 20 um VDD bus along the top, and the clamp's drain bars reach the same bus
+through a rail over the west half of each column. The source bars reach the VSS bus along the
+bottom through rails over the east half. No bus, rail or plate is wider than 28 um, under the 30 um
+at which the kit asks for slits (Slt.c). The VSS port is labelled at the middle of the VSS bus, and
+VDD at the middle of the VDD bus.
+
+The plan puts the VDD units in an N+ ring. The kit's KLayout LVS deck does not take a diodevdd unit
+that lies inside a hole of NWell as a device, and the NWell of an N+ ring round the units is such a
+hole: on a test structure of two diodevdd_2kv units inside one, the deck extracted no device at all,
+and without the ring it extracted both. The VDD units therefore sit in a P+ ring like the VSS units.
+Each unit keeps the kit's own N+ ring round its emitter and the P+ ring outside that.
+
+### Resistance of the drawn 1 A path
+
+`studies/esd_pad_path.py` sums the drawn wires of each segment of the budget, with every unit taking
+an equal share of the 1 A and each figure the drop to the worst unit per ampere. A run of metal
+counts as its sheet resistance times length over width, with stacked metals in parallel. A via
+array counts as the kit's resistance per via over its count, from the arrays as drawn. A rail that
+feeds several units is summed tap by tap. The sheet and via resistances are the process
+specification's target (nominal) and maximum (wcs), sections 2.13 and 2.14, and at 125 C each metal
+takes its temperature coefficient from section 2.13. The PCells' own metal lies outside the sum.
+Run of 2026-12-25 11:44 UTC (`studies/esd_pad_path.txt`):
+
+| segment of the 1 A path | drawn, nominal, 25 C (ohm) | drawn, wcs, 125 C (ohm) | budget (ohm) |
+|---|---|---|---|
+| pad metal and its exit to the VDD diode anodes | 0.0590 | 0.1155 | 0.15 |
+| VDD diode cathodes to the clamp drains | 0.0911 | 0.1570 | 0.20 |
+| clamp sources to the VSS pin | 0.0530 | 0.0910 | 0.15 |
+| whole path | 0.2032 | 0.3635 | 0.50 |
+
+Each segment lies inside its budget at wcs and 125 C. With the budget study's slopes (1.0 V per
+ohm in the pad and the rail, 1.17 V per ohm in the clamp's source), the drawn wires would add about
+0.38 V to the 5.316 V of the schematic at ss, about 5.70 V in all. That is an estimate from the hand
+sum, not a simulation of the drawn pad, which waits on its extraction. The first drawing of the
+exit took each PAD spine to TopMetal2 through one column of TopVia2 and read 0.287 ohm for the pad
+segment at wcs and 125 C, so the combs now stop at TopMetal1.
+
+### Sign-off of the drawing
+
+`signoff run signoff/esd_pad.toml` of 2026-12-25 11:42 UTC, drc and lvs:
+
+| check | result |
+|---|---|
+| drc | no violation of the kit's KLayout deck (density and antenna rules are not run by signoff) |
+| lvs | 36 devices and 3 ports match; signoff extracts the pad with the kit's KLayout deck, for its ESD units |
+| pex | not run: Magic cannot extract diodevdd_2kv or diodevss_2kv, and the pad has no extraction of the project's own yet |
+
+The kit's KLayout LVS deck in deep mode matches the drawing against `cells/esd_pad.cdl` as well
+(`make lvs-kit`). The CDL is the same netlist as `cells/esd_pad.spice` with each device written by
+its element letter, which is how that deck reads devices. The guard-ring check finds all six rings
+closed, with contacts and Metal1 all the way round, and the rule script finds no wide-line space
+and no N+ area further than 20 um from a substrate tie (`make checks`). The fault
+clamp_ring_broken cuts a 2 um slot through the clamp's ring, and the guard-ring check fails it.
+
 ## Benches
 
 The benches are plain ngspice decks in `benches/esd_pad/`. Each instantiates `esd_pad` and prints
@@ -78,8 +166,9 @@ the top of the sweep.
 
 ## Specification on the schematic
 
-`signoff run signoff/esd_pad.toml` on `cells/esd_pad.spice` as committed (2026-12-25, 09:54 UTC,
-verdict SIGNOFF OPEN, every row measured on the schematic because the pad is not drawn yet):
+`signoff run signoff/esd_pad.toml` on `cells/esd_pad.spice` (2026-12-25, 09:54 UTC, verdict
+SIGNOFF OPEN), a run from before the pad was drawn, with every row measured on the schematic. The
+rows wait on the drawn pad's extraction now, so these remain the pad's figures:
 
 | row | kind | limit | tt | ss | ff | worst margin |
 |---|---|---|---|---|---|---|
@@ -104,7 +193,7 @@ upper bound. The kit's ESD diode models are the same at every process corner, so
 move with temperature only.
 
 Every figure is on the schematic with ideal wiring. The drawn pad adds its metal capacitance to
-c_pad and its wiring resistance to the 1 A path, and both are measured once the pad is drawn and
+c_pad and its wiring resistance to the 1 A path, and both are measured once the drawn pad is
 extracted.
 
 ## Studies

@@ -2,13 +2,14 @@ PYTHON ?= python3
 SOURCES := $(shell find novwind -name '*.py') pyproject.toml
 DESIGNS = fst fst_q
 LAYOUTS = $(DESIGNS:%=build/gds/%.gds) build/gds/fst_crossing_2.gds build/gds/fst_crossing_4.gds build/gds/esd_pad.gds
+EXTRACTIONS = build/extract/esd_pad.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FST_CHECKS = connectivity symmetry direction rules
 PAD_CHECKS = guard_ring rules
 
 .PHONY: all deps test pytest checks esd-checks lvs-kit signoff model search search-q netlists esd-studies clean
 
-all: $(LAYOUTS)
+all: $(LAYOUTS) $(EXTRACTIONS)
 
 deps: build/deps.stamp
 
@@ -36,6 +37,10 @@ build/gds/fst_crossing_%.gds: designs/fst.toml $(SOURCES) build/deps.stamp
 build/gds/esd_pad.gds: designs/esd_pad.toml $(SOURCES) build/deps.stamp
 	$(PYTHON) -m novwind.blocks.esd_pad designs/esd_pad.toml $@
 
+# the pad's devices, its 1 A path's wires and its wiring capacitance
+build/extract/esd_pad.spice: build/gds/esd_pad.gds designs/esd_pad.toml $(SOURCES) build/deps.stamp
+	$(PYTHON) -m novwind.extract.esd_pad designs/esd_pad.toml build/gds/esd_pad.gds $@
+
 test: all
 	$(MAKE) --no-print-directory -k pytest checks esd-checks lvs-kit signoff
 
@@ -51,9 +56,9 @@ checks: $(DESIGNS:%=build/gds/%.gds) build/gds/esd_pad.gds
 	    done; exit $$status
 
 # the pad's 1 A event at the slow corner, and its hand figures beside the benches
-esd-checks: build/deps.stamp
+esd-checks: build/extract/esd_pad.spice
 	status=0; \
-	$(PYTHON) -m novwind.checks.esd cells/esd_pad.spice || status=1; echo; \
+	$(PYTHON) -m novwind.checks.esd build/extract/esd_pad.spice || status=1; echo; \
 	$(PYTHON) -m novwind.esd_hand designs/esd_pad.toml cells/esd_pad.spice || status=1; \
 	exit $$status
 

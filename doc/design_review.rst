@@ -10,8 +10,8 @@ written yet, the row says so and the part stands on ``signoff/pending``.
 
 fst (the transformer), its geometry checks, its subcircuit model per stack corner, the
 two-port extraction, the rf bench and the least-area search are built. esd_pad is designed,
-drawn and clean in DRC and LVS, and it waits on an extraction of the drawn pad. cal_mux and the
-views are not built.
+drawn and signed off on the project's own extraction of the drawing. cal_mux and the views are
+not built.
 
 First review
 ------------
@@ -307,7 +307,9 @@ Fourth review
      - The clamp is 4.8 mm, 0.684 V under 6 V at ss, 125 C, wcs. A written budget of 0.15 ohm
        from the pad to the diodes, 0.20 ohm from the diodes to the clamp and 0.15 ohm from the
        clamp to VSS reads 5.84 V. The drawn pad's hand sum reads 0.116, 0.157 and 0.091 ohm
-       at wcs and 125 C, each inside its budget; the pad is measured on its extraction once
-       that exists.
-     - ``studies/esd_pad_budget.txt``, ``studies/esd_pad_path.txt``, ``doc/esd_pad.md``;
-       ``esd_pad:pex`` until the drawn pad is extracted.
+       at wcs and 125 C, each inside its budget. The extraction carries the drawn path as a
+       resistor network at the thin corner (0.303 ohm at 125 C), and the esd bench on it reads
+       5.600 V at ss, 0.400 V under 6 V.
+     - ``studies/esd_pad_path.txt``, ``tests/test_esd_extract.py``, the v_pad_pos row of
+       ``signoff run signoff/esd_pad.toml`` on the extraction and the own esd check in
+       ``make test``.

@@ -32,15 +32,16 @@ def pad_gds(tmp_path_factory, drawn):
 def test_ports_are_labelled_on_their_metal_in_the_top_cell(pad_gds):
     extraction = reader.extract_nets(pad_gds)
     ports = {"PAD": "TopMetal2", "VDD": "TopMetal1", "VSS": "TopMetal1"}
+    inner = {"gate": "Metal3", "stage1": "Metal3", "stage2": "Metal3", "timer": "TopMetal1"}
     found = [(name, metal) for name, metal, _, _ in extraction.labels if metal != "Metal1"]
-    assert sorted(found) == sorted(ports.items())
+    assert sorted(found) == sorted({**ports, **inner}.items())
     nets = {}
     for name, _, point, net in extraction.labels:
         assert net is not None, f"label {name} at {point} touches no metal"
         nets.setdefault(name, set()).add(net.cluster_id)
-    # every label of one name on one net, and the three ports apart
+    # every label of one name on one net, and every net apart
     assert all(len(ids) == 1 for ids in nets.values())
-    assert len({next(iter(ids)) for ids in nets.values()}) == 3
+    assert len({next(iter(ids)) for ids in nets.values()}) == 7
 
 
 def test_size_and_rings(drawn):

@@ -218,3 +218,21 @@ def test_emit_refuses_a_coil_without_resistance():
     model.coils[1] = dataclasses.replace(model.coils[1], r_metal=0.0, r_via=0.0)
     with pytest.raises(fst.ModelError, match="element R2ap would be 0"):
         subckt.emit(model)
+
+
+# substrate edge term
+
+@pytest.mark.xfail(strict=True, reason="known miss: the transformer model's substrate capacitors take Palmer's edge "
+                   "term for two plates a height apart, about half that of a wire over a plane, which sees its "
+                   "image twice the height down; a 3 x 200 um Metal1 strip reads about 25 % under Hammerstad's figure")
+def test_substrate_edge_term_of_a_strip_over_a_plane():
+    import klayout.db as db
+
+    height, width, length = 1.48, 3.0, 200.0
+    per_area = stack.area_capacitance(0.0, height, stack.NOMINAL).value / 1000
+    strip = db.Region(db.Box(0, 0, round(length * 1000), round(width * 1000)))
+    _, _, plate, fringe = fst._fringe_plate(strip, per_area, height)
+    # Hammerstad's closed form for a thin strip over a plane (Equations for microstrip circuit design)
+    ratio = width / height
+    expected = per_area * height * (ratio + 1.393 + 0.667 * math.log(ratio + 1.444)) * length
+    assert plate + fringe == pytest.approx(expected, rel=0.1)

@@ -522,6 +522,9 @@ def draw(design, name="esd_pad"):
         sheet.stack("Metal2", "Metal3", (x0, nmos.drain[1], x1, nmos.drain[3]))
         sheet.stack("Metal2", "Metal3", (x0, pmos.drain[1], x1, pmos.drain[3]))
         sheet.box("Metal3", (x0, nmos.drain[1], x1, pmos.drain[3]))
+        # inner nets are labelled, for the extraction and for probes
+        output = "gate" if index == len(devices) else f"stage{index}"
+        sheet.label(output, "Metal3", ((x0 + x1) // 2, (nmos.drain[3] + pmos.drain[1]) // 2))
         gate = (nmos.gate[0], nmos.gate[1], nmos.gate[2], pmos.gate[3])
         if index == order[0]:
             gate = (gate[0], timer["node_y"], gate[2], gate[3])
@@ -555,6 +558,8 @@ def draw(design, name="esd_pad"):
                                      rings["chain_pmos"].outer[2], rings["chain_pmos"].outer[1] + 2 * width))
     sheet.box("Metal2", (rings["chain_pmos"].outer[2] - width, rings["chain_pmos"].outer[1],
                          vdd_line_x + WIRE_NM, rings["chain_pmos"].outer[1] + width))
+    node = timer["node"]
+    sheet.label("timer", "TopMetal1", ((node[0] + node[2]) // 2, (node[1] + node[3]) // 2))
     first_gate = devices[order[0]][0].gate
     sheet.box("Metal2", (min(first_gate[0], timer["node"][0]), timer["node"][1],
                          max(first_gate[2], timer["node"][2]), timer["node"][3]))
@@ -565,6 +570,10 @@ def draw(design, name="esd_pad"):
         "pad_metal": [_shift(slab, x_diodes, y_vdd) for slab in vdd_diodes.pad_metal],
         "vdd_spines": [_shift(spine, x_diodes, y_vdd) for spine in vdd_diodes.rail_spines],
         "vdd_units": [_shift(unit, x_diodes, y_vdd) for unit in vdd_diodes.units],
+        "vss_pad_spines": [_shift(spine, x_diodes, 0) for spine in vss_diodes.pad_spines],
+        "vss_pad_metal": [_shift(slab, x_diodes, 0) for slab in vss_diodes.pad_metal],
+        "vss_spines": [_shift(spine, x_diodes, 0) for spine in vss_diodes.rail_spines],
+        "vss_units": [_shift(unit, x_diodes, 0) for unit in vss_diodes.units], "vss_plates": vss_plates,
         "vdd_bus": vdd_bus, "vdd_plates": vdd_plates, "vss_bus": vss_bus, "clamp_units": (west_units, east_units),
         "clamp_rails": clamp_rails, "vss_pin": vss_pin,
     }

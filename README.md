@@ -5,13 +5,13 @@ transformer (fst), an ESD-protected RF pad (esd_pad) and a 2:1 calibration mux (
 blocks are built from a small set of layout primitives (via stacks, octagonal spiral segments,
 guard rings, diode and MOS finger arrays), so a coil or a pad is regenerated rather than redrawn.
 
-fst is drawn and signed off. esd_pad is drawn, clean in the kit's DRC and in LVS, and its rows wait
-on an extraction of the drawn pad, and cal_mux is not built yet. Every part of the specification
+fst is drawn and signed off. esd_pad is drawn and signed off on the project's own extraction of
+the drawing, and cal_mux is not built yet. Every part of the specification
 that is not built or not met yet is a row of `signoff/pending`.
 
 ## Set-up
 
-    make         # installs the Python packages, builds every layout into build/
+    make         # installs the Python packages, builds every layout and the pad's extraction into build/
     make test    # pytest, the own checks, the kit LVS runs on fst and esd_pad, and signoff run on every block
 
 Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and the `klayout` binary on
@@ -220,12 +220,17 @@ devices sits in a guard ring of `novwind.geometry.guard_ring`, the diode units a
 `novwind.geometry.mos_array`. The floorplan, the resistance of the drawn 1 A path against its
 budget and the sign-off of the drawing are in `doc/esd_pad.md`.
 
-`signoff run signoff/esd_pad.toml` passes drc and lvs on the drawn pad. Magic cannot extract the
-ESD units, so pex and with it every specification row wait on an extraction of the project's own,
-and the run ends SIGNOFF OPEN on those rows of `signoff/pending`. The rows were met on the
-schematic before the pad was drawn (`doc/esd_pad.md`). `cells/esd_pad.cdl` is the same netlist
+Magic cannot extract the ESD units, so `make` also writes the project's own extraction,
+`build/extract/esd_pad.spice` (`python3 -m novwind.extract.esd_pad designs/esd_pad.toml
+build/gds/esd_pad.gds build/extract/esd_pad.spice`). It holds the schematic's devices, the drawn
+resistance of every wire of the 1 A path as a network at the thin corner, and the wiring
+capacitance that `novwind.extract.capacitance` finds in the GDS. signoff/esd_pad.toml names it as
+the pad's `extracted` netlist, and `signoff run signoff/esd_pad.toml` measures every row on it at
+tt, ss and ff and ends SIGNOFF PASS. The c_pad stretch row is missed at 402.7 fF and stands on
+`signoff/pending`. `studies/esd_pad_crossings.py` runs the esd and dc benches at the corner
+crossings outside CI. `cells/esd_pad.cdl` is the same netlist as `cells/esd_pad.spice`
 written by device letter, which the kit's KLayout LVS deck reads (`make lvs-kit`). The own esd
-check (`python3 -m novwind.checks.esd cells/esd_pad.spice`) runs the esd bench at ss and
+check (`python3 -m novwind.checks.esd build/extract/esd_pad.spice`) runs the esd bench at ss and
 fails when the pad passes 6 V or the rail passes 5.3 V, the minimum drain breakdown of the
 sg13_hv_nmos in section 2.4 of the SG13G2 Process Specification, which the check reads from the
 kit. `python3 -m novwind.esd_hand designs/esd_pad.toml cells/esd_pad.spice` sets hand figures and
@@ -335,6 +340,7 @@ Table II computes 2.999 nH and measures 2.933 nH). The Neumann k is 0.855 beside
 | test | what is missed |
 |---|---|
 | `test_low_frequency_inductance_at_the_thin_corner` | At low frequency Im(1/Y11) / (2 pi f) tends to L - R^2 C, and R is highest at the thin corner, so the subcircuit's L at 0.1 GHz reads 2.4 % under its series L on the 4-turn drawing of the tests, past the 2 % bound (3.1 % on `designs/fst.toml`, in `doc/fst_model.md`). Without capacitors the same extraction gives the series L at every corner. |
+| `test_substrate_edge_term_of_a_strip_over_a_plane` | The model's coil-to-substrate capacitors use Palmer's edge term for two plates a height apart, which is about half that of a wire over a plane (its image lies twice the height down). A 3 x 200 um Metal1 strip reads 27.1 fF against 36.1 fF by Hammerstad's formula. The pad's extraction (`novwind.extract.capacitance`) takes the doubled term; the transformer's model keeps the old one, so its substrate capacitance reads low, which may be part of why it reads 0.6 of Magic's above. |
 
 ## Checks
 
@@ -357,7 +363,7 @@ the corners of such a link. The generator's own segment list is never read.
 | `novwind.checks.rules` (LU.b) | Activ, pSD, NWell and Cont | a part of an N+ area outside NWell lies more than 20 um from every substrate tie (Activ under pSD, outside NWell, with a Cont) |
 | `novwind.checks.guard_ring` | every Metal1 label of the top cell and the ring of tap Activ under it | no ring is labelled, a Metal1 label lies on no Activ, or a ring's Activ is not one closed loop, is neither a ptap nor an ntap, has two neighbouring contacts more than one contact pitch (0.34 um) apart, or its Metal1 is not a closed loop that covers every contact |
 | `novwind.checks.kit_lvs` | the kit's KLayout LVS deck on the GDS and `cells/fst.cdl` or `cells/esd_pad.cdl` | the deck's verdict line is not a match |
-| `novwind.checks.esd` | the esd bench on a pad netlist at ss | v_pad_pos_v passes 6 V or v_rail_peak_v passes 5.3 V |
+| `novwind.checks.esd` | the esd bench on a pad netlist at ss, in `make test` the extraction | v_pad_pos_v passes 6 V or v_rail_peak_v passes 5.3 V |
 | kit DRC | the crossing cell alone at 2 and 4 tracks | the kit's deck reports anything |
 | `signoff run signoff/fst.toml` | kit DRC, LVS, extraction, the specification rows, the faults | see `signoff help` |
 
@@ -399,7 +405,7 @@ project. The copy is rebuilt, and the named check must fail on it with a fixed m
 | reverse_quadrant | coil 1's north-east quarter of the outer track fed from its north end by a TopMetal2 detour round the outside, with a TopMetal1 return to the step, so it carries current clockwise | direction |
 | underpass_thinner | coil 2's underpass on Metal4 instead of TopMetal1, its inner stack on a TopMetal2 tab inside the innermost track, clear of coil 1's Metal5 | symmetry |
 | underpass_thinner_rdc | the same copy | the rdc_mismatch row through the rf bench |
-| clamp_narrow | the pad's clamp with 4 units instead of 12 (1.6 mm), so +1 A drives the pad to 7.2 V at ss | the own esd check (`pad voltage over 6 V`) |
+| clamp_narrow | the pad's clamp with 4 units instead of 12 (1.6 mm), drawn and extracted, so +1 A drives the pad to 7.60 V at ss | the own esd check (`pad voltage over 6 V`) |
 | clamp_ring_broken | the pad's clamp ring with a 2 um slot through every layer of its north side | the guard-ring check (`ring VSS at (179.49, -3) um is open`) |
 
 The patch `tests/faults/secondary_lead_longer.patch`, which draws coil 2's outer lead 80 um

@@ -59,7 +59,7 @@ novwind.blocks.esd_pad designs/esd_pad.toml build/gds/esd_pad.gds`). Every devic
 the SG13_dev library, placed by a script that KLayout runs in batch mode and read back into gdstk.
 The pad, the guard rings, the finger straps, the via stacks and the wiring are drawn by the library.
 The drawing as committed is 341.38 x 191.39 um, 65,337 um2 (run of `studies/esd_pad_path.py`,
-2026-12-25 11:44 UTC, which also wrote the plot below).
+2026-12-25 12:25 UTC, which also wrote the plot below).
 
 ![the drawn esd_pad](esd_pad_layout.png)
 
@@ -107,7 +107,7 @@ array counts as the kit's resistance per via over its count, from the arrays as 
 feeds several units is summed tap by tap. The sheet and via resistances are the process
 specification's target (nominal) and maximum (wcs), sections 2.13 and 2.14, and at 125 C each metal
 takes its temperature coefficient from section 2.13. The PCells' own metal lies outside the sum.
-Run of 2026-12-25 11:44 UTC (`studies/esd_pad_path.txt`):
+Run of 2026-12-25 12:25 UTC (`studies/esd_pad_path.txt`):
 
 | segment of the 1 A path | drawn, nominal, 25 C (ohm) | drawn, wcs, 125 C (ohm) | budget (ohm) |
 |---|---|---|---|
@@ -118,20 +118,21 @@ Run of 2026-12-25 11:44 UTC (`studies/esd_pad_path.txt`):
 
 Each segment lies inside its budget at wcs and 125 C. With the budget study's slopes (1.0 V per
 ohm in the pad and the rail, 1.17 V per ohm in the clamp's source), the drawn wires would add about
-0.38 V to the 5.316 V of the schematic at ss, about 5.70 V in all. That is an estimate from the hand
-sum, not a simulation of the drawn pad, which waits on its extraction. The first drawing of the
+0.38 V to the 5.316 V of the schematic at ss, about 5.70 V in all. The extraction read 5.600 V. The first drawing of the
 exit took each PAD spine to TopMetal2 through one column of TopVia2 and read 0.287 ohm for the pad
 segment at wcs and 125 C, so the combs now stop at TopMetal1.
 
 ### Sign-off of the drawing
 
-`signoff run signoff/esd_pad.toml` of 2026-12-25 11:42 UTC, drc and lvs:
+`signoff run signoff/esd_pad.toml` of 2026-12-25 12:23 UTC ends SIGNOFF PASS:
 
 | check | result |
 |---|---|
 | drc | no violation of the kit's KLayout deck (density and antenna rules are not run by signoff) |
 | lvs | 36 devices and 3 ports match; signoff extracts the pad with the kit's KLayout deck, for its ESD units |
-| pex | not run: Magic cannot extract diodevdd_2kv or diodevss_2kv, and the pad has no extraction of the project's own yet |
+| pex | the project's own extraction (below) matches the schematic and holds 1,252 fF of wiring against Magic's 2,000 fF |
+| spec | every row measured on the extraction at tt, ss and ff; both binding rows met, c_pad missed (stretch) |
+| faults | clamp_narrow (7.599 V at ss on the drawn pad) and clamp_ring_broken caught |
 
 The kit's KLayout LVS deck in deep mode matches the drawing against `cells/esd_pad.cdl` as well
 (`make lvs-kit`). The CDL is the same netlist as `cells/esd_pad.spice` with each device written by
@@ -139,6 +140,94 @@ its element letter, which is how that deck reads devices. The guard-ring check f
 closed, with contacts and Metal1 all the way round, and the rule script finds no wide-line space
 and no N+ area further than 20 um from a substrate tie (`make checks`). The fault
 clamp_ring_broken cuts a 2 um slot through the clamp's ring, and the guard-ring check fails it.
+
+## Extraction
+
+Magic has no ESD diode device, so signoff simulates the pad on the project's own extraction,
+`build/extract/esd_pad.spice`, which `make` writes with `python3 -m novwind.extract.esd_pad
+designs/esd_pad.toml build/gds/esd_pad.gds build/extract/esd_pad.spice`. It holds three parts.
+
+- The devices are the schematic's kit devices, with the terminals on the 1 A path moved onto pieces
+  of their nets (PAD__*, VDD__*, VSS__*). The kit LVS and signoff's lvs show that the drawing holds
+  exactly these devices. The extraction refuses a GDS that is not the drawing of the design it is
+  given.
+- The wires of the 1 A path are a resistor network from the drawn boxes. It follows the pad's exit
+  past every PAD spine, each spine's finger and via stacks, each VDD spine up to its plate and the
+  VDD bus, the bus along to the port and the clamp's rails, each rail down its units' drains, and the
+  same on VSS. The sheets and vias are the process specification's maximum (the thin corner), at
+  27 C with each metal's temperature coefficient as `tc1`, so the network is the worst case at
+  every corner. The PCells' own metal is left out.
+- The wiring capacitance comes from `novwind.extract.capacitance`. Nets are found through Cont
+  and the vias, and named by the labels of the top cell (PAD, VDD, VSS, gate, stage1, stage2 and
+  timer). A wire couples to the substrate (VSS) or to the NWell (VDD) where nothing lies below it,
+  by its plate and an edge term for a wire over a plane. It couples to another net's wire below with
+  nothing between them by Palmer's plate pair. It also couples to the facing edges of other nets'
+  wires on its own layer or the one below, by Sakurai and Tamaru's formula, out to 2 um. The
+  dielectric heights are those of the thin corner. Diffusion counts only as a plate under wires,
+  and the gate over its channel, the resistor bodies and the MIM's plates are left to the device
+  models, which hold them.
+
+The own extraction reads 1,252 fF and Magic 2,000 fF. Most of the difference is on the clamp gate
+(683 fF in Magic, 380 fF here) and on the timer's inner nodes (22.5 fF each in Magic, under 0.2 fF
+here). Those are the nets of the gate fingers' edges over their diffusion and of the rppd bodies,
+whose capacitance the PSP model's overlap terms and the rppd model's own area and edge terms hold.
+This was read from which nets carry the difference, not traced shape by shape in Magic. PAD carries 175.2 fF of it, about 44 fF in the TopMetal2 of the pad and
+its exit and about 75 fF in the Metal1 and Metal2 combs of the ESD PCells.
+
+## Specification on the layout
+
+`signoff run signoff/esd_pad.toml` on the extraction of 2026-12-25 12:23 UTC, beside the schematic's
+run of 09:54 UTC. The margin is the worst corner's.
+
+| row | kind | limit | layout tt | layout ss | layout ff | layout margin | schematic margin |
+|---|---|---|---|---|---|---|---|
+| v_pad_pos (V) | stretch | <= 6 | 5.292 | 5.600 | 5.069 | 0.400 at ss | 0.684 at ss |
+| v_pad_neg (V) | stretch | <= 6 | 4.258 | 4.262 | 4.251 | 1.738 at ss | 2.003 at ff |
+| leakage (nA, 85 C, 3.3 V) | stretch | <= 50 | 0.0250 | 0.0250 | 0.0250 | 49.98 | 49.99 |
+| c_pad (fF) | stretch | <= 300 | 335.5 | 402.7 | 314.4 | missed by 102.7 at ss | 72.5 at ss |
+| supply_current (uA) | binding | <= 10 | 0.00046 | 0.0562 | 0.00077 | 9.944 at ss | 9.944 at ss |
+| ramp_trigger (mA) | binding | <= 1 | 0.0030 | 0.0014 | 0.0052 | 0.995 at ff | 0.995 at ff |
+
+Both binding rows are met on the layout. The drawn wires cost the 1 A event 0.28 V at ss, less than
+the 0.38 V that the hand sum of the drawn path estimated. The leakage figure stays on the
+simulator's gmin floor, and the extraction's extra nodes add their own share of it. c_pad is the
+stretch row that the drawing misses. The own esd check runs the esd bench on the extraction at ss in
+`make test` and reads 5.600 V on the pad and 3.381 V on the rail.
+
+### c_pad
+
+The diodes alone give 227.5 fF at ss, so the pad's whole wiring would have to fit in 72.5 fF. The
+80 um square of TopMetal2 takes 37.7 fF of that by hand, and the PCells' combs about 75 fF. Three
+drawings were tried, each extracted with `novwind.extract.capacitance` and added to the schematic's
+227.5 fF (the sum reproduces the run above within 0.1 fF):
+
+| attempt | PAD wiring (fF) | c_pad at ss (fF) |
+|---|---|---|
+| as drawn (signoff run of 12:23 UTC) | 175.2 | 402.7 |
+| exit in TopMetal2 alone, without the TopMetal1 under it | 168.2 | about 395.7 |
+| as the second, with a 60 um pad | 153.5 | about 380.7 |
+
+None comes near 300 fF, and the second and third cost resistance or pad size for under 25 fF. The
+row stays on `signoff/pending` with its best figure. The figures of the second and third attempts
+come from copies of the generator changed for the trial, which are not kept. Meeting the row would
+take fewer diode units, which the 1 A row cannot spare at ss.
+
+### Corner crossings
+
+`python3 studies/esd_pad_crossings.py` runs the esd and dc benches at the crossings that the locked
+corners leave out, on the extraction and on the schematic (`studies/esd_pad_crossings.txt`, run of
+2026-12-25 12:25 UTC). Every figure is met at every crossing.
+
+| crossing | view | v_pad_pos (V) | rail (V) | v_pad_neg (V) | ramp (mA) | supply (uA) |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 3.0 V | layout | 5.348 | 3.145 | 4.251 | 0.0051 | 0.00003 |
+| ss, -40 C, 3.0 V | schematic | 5.143 | 3.127 | 3.997 | 0.0048 | 0.00003 |
+| ff, 125 C, 3.0 V | layout | 5.322 | 2.804 | 4.262 | 0.0013 | 0.538 |
+| ff, 125 C, 3.0 V | schematic | 5.039 | 2.791 | 3.921 | 0.0012 | 0.538 |
+| ff, -40 C, 3.6 V, res and cap wcs | layout | 5.068 | 2.666 | 4.251 | 0.0049 | 0.0008 |
+| ff, -40 C, 3.6 V, res and cap wcs | schematic | 4.863 | 2.669 | 3.997 | 0.0048 | 0.0008 |
+| ss, 125 C, 3.0 V, res and cap bcs | layout | 5.601 | 3.382 | 4.262 | 0.0013 | 0.0562 |
+| ss, 125 C, 3.0 V, res and cap bcs | schematic | 5.317 | 3.371 | 3.921 | 0.0012 | 0.0562 |
 
 ## Benches
 
@@ -167,8 +256,7 @@ the top of the sweep.
 ## Specification on the schematic
 
 `signoff run signoff/esd_pad.toml` on `cells/esd_pad.spice` (2026-12-25, 09:54 UTC, verdict
-SIGNOFF OPEN), a run from before the pad was drawn, with every row measured on the schematic. The
-rows wait on the drawn pad's extraction now, so these remain the pad's figures:
+SIGNOFF OPEN), a run from before the pad was drawn, with every row measured on the schematic:
 
 | row | kind | limit | tt | ss | ff | worst margin |
 |---|---|---|---|---|---|---|
@@ -192,9 +280,7 @@ gmin at 1e-15 S the same bench reads 0.14 pA at every corner (`studies/esd_pad_l
 upper bound. The kit's ESD diode models are the same at every process corner, so the diode figures
 move with temperature only.
 
-Every figure is on the schematic with ideal wiring. The drawn pad adds its metal capacitance to
-c_pad and its wiring resistance to the 1 A path, and both are measured once the drawn pad is
-extracted.
+Every figure is on the schematic with ideal wiring. The layout's figures are above.
 
 ## Studies
 
@@ -358,3 +444,16 @@ VSS units in place of the VDD units (32 % on c_pad and 61 % on the pad voltage i
 | c_pad at PAD 3.3 V | 160.6 fF, the junction sum 4 x 35 um2 x 0.8716 fF/um2 at zero bias plus 2 x 35 um2 x 0.942 fF/um2 at 3.3 V reverse | 160.3 fF | 0.19 % |
 | c_pad at PAD 3.28 V | 159.1 fF, charge.sp | 160.3 fF | 0.76 % |
 | v_pad_pos | 5.028 V, the clamp alone at 1 A with gate at drain (1.943 V) plus one diodevdd unit's drop at 0.25 A by hand from its model card with its knee current (3.085 V) | 5.056 V | 0.57 % |
+
+The extraction has second opinions of its own in `tests/test_esd_extract.py`:
+
+| figure | second opinion | extraction | agreement |
+|---|---|---|---|
+| wiring of the 1 A path at 125 C | 0.3635 ohm, the hand sum of the drawn wires at wcs, worst unit with equal shares (`studies/esd_pad_path.txt`) | 0.303 ohm, a nodal solve of the extracted resistors with 8.3 ohm per VDD diode and 12 ohm per clamp unit | 0.83, inside the test's 0.5 to 1.0 |
+| c_pad at ss | the schematic's c_pad plus the extracted capacitors on PAD | ac.sp on the extraction | within 5 % |
+| PAD's TopMetal2 to everything | 45.7 fF by hand, the 80 um square and the exit's two strips over the substrate at the thin corner | 50.7 fF, the rest in the spine fingers | inside the test's 1.0 to 1.25 |
+
+The single-structure cases of `tests/test_capacitance.py` hold the capacitance extractor against
+hand figures: a lone square over the substrate, two plates, the Sakurai and Tamaru figure for two
+lines and Hammerstad's for a strip over a plane.
+

@@ -64,7 +64,8 @@ def region(layout, cell, layer):
 
 
 def kit_drc(gds, top, run_dir):
-    # the kit's own deck, density left to the finished tile
+    # the kit's own deck, density left to the finished tile; one thread, because the deck took no
+    # longer on the pad with eight and once crashed (exit 11) with them while other runs shared the cores
     import os
     import subprocess
 
@@ -73,7 +74,7 @@ def kit_drc(gds, top, run_dir):
     deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
     python = os.environ.get("PYTHON_EXE", "python3")
     result = subprocess.run([python, str(deck), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
-                             "--no_density", "--mp=1"], capture_output=True, text=True, timeout=600)
+                             "--no_density", "--mp=1", "--density_thr=1"], capture_output=True, text=True, timeout=600)
     reports = list(Path(run_dir).glob("*_full.lyrdb"))
     assert reports, f"kit DRC wrote no report (exit {result.returncode}):\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
     database = rdb.ReportDatabase()

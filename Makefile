@@ -1,13 +1,16 @@
 PYTHON ?= python3
 SOURCES := $(shell find novwind -name '*.py') pyproject.toml
 DESIGNS = fst fst_q
-LAYOUTS = $(DESIGNS:%=build/gds/%.gds) build/gds/fst_crossing_2.gds build/gds/fst_crossing_4.gds build/gds/esd_pad.gds
+LAYOUTS = $(DESIGNS:%=build/gds/%.gds) build/gds/fst_crossing_2.gds build/gds/fst_crossing_4.gds build/gds/esd_pad.gds \
+	build/gds/cal_mux.gds
 EXTRACTIONS = build/extract/esd_pad.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FST_CHECKS = connectivity symmetry direction rules
 PAD_CHECKS = guard_ring rules
+BLOCKS = esd_pad cal_mux
 
-.PHONY: all deps test pytest checks esd-checks lvs-kit signoff model search search-q netlists esd-studies clean
+.PHONY: all deps test pytest checks esd-checks mux-checks lvs-kit signoff model search search-q netlists esd-studies \
+	mux-studies clean
 
 all: $(LAYOUTS) $(EXTRACTIONS)
 
@@ -37,23 +40,26 @@ build/gds/fst_crossing_%.gds: designs/fst.toml $(SOURCES) build/deps.stamp
 build/gds/esd_pad.gds: designs/esd_pad.toml $(SOURCES) build/deps.stamp
 	$(PYTHON) -m novwind.blocks.esd_pad designs/esd_pad.toml $@
 
+build/gds/cal_mux.gds: designs/cal_mux.toml $(SOURCES) build/deps.stamp
+	$(PYTHON) -m novwind.blocks.cal_mux designs/cal_mux.toml $@
+
 # the pad's devices, its 1 A path's wires and its wiring capacitance
 build/extract/esd_pad.spice: build/gds/esd_pad.gds designs/esd_pad.toml $(SOURCES) build/deps.stamp
 	$(PYTHON) -m novwind.extract.esd_pad designs/esd_pad.toml build/gds/esd_pad.gds $@
 
 test: all
-	$(MAKE) --no-print-directory -k pytest checks esd-checks lvs-kit signoff
+	$(MAKE) --no-print-directory -k pytest checks esd-checks mux-checks lvs-kit signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q
 
-checks: $(DESIGNS:%=build/gds/%.gds) build/gds/esd_pad.gds
+checks: $(DESIGNS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 	status=0; for design in $(DESIGNS); do for check in $(FST_CHECKS); do \
 	    echo "$$check on $$design:"; $(PYTHON) -m novwind.checks.$$check build/gds/$$design.gds || status=1; echo; \
 	    done; done; \
-	for check in $(PAD_CHECKS); do \
-	    echo "$$check on esd_pad:"; $(PYTHON) -m novwind.checks.$$check build/gds/esd_pad.gds || status=1; echo; \
-	    done; exit $$status
+	for block in $(BLOCKS); do for check in $(PAD_CHECKS); do \
+	    echo "$$check on $$block:"; $(PYTHON) -m novwind.checks.$$check build/gds/$$block.gds || status=1; echo; \
+	    done; done; exit $$status
 
 # the pad's 1 A event at the slow corner, and its hand figures beside the benches
 esd-checks: build/extract/esd_pad.spice
@@ -62,12 +68,17 @@ esd-checks: build/extract/esd_pad.spice
 	$(PYTHON) -m novwind.esd_hand designs/esd_pad.toml cells/esd_pad.spice || status=1; \
 	exit $$status
 
-lvs-kit: $(DESIGNS:%=build/gds/%.gds) build/gds/esd_pad.gds
+# the mux's hand figures beside its benches at tt
+mux-checks: build/deps.stamp
+	$(PYTHON) -m novwind.mux_hand designs/cal_mux.toml cells/cal_mux.spice
+
+lvs-kit: $(DESIGNS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 	status=0; for design in $(DESIGNS); do \
 	    $(PYTHON) -m novwind.checks.kit_lvs build/gds/$$design.gds cells/$$design.cdl build/lvs/$$design || status=1; \
 	    done; \
-	$(PYTHON) -m novwind.checks.kit_lvs build/gds/esd_pad.gds cells/esd_pad.cdl build/lvs/esd_pad --top esd_pad || status=1; \
-	exit $$status
+	for block in $(BLOCKS); do \
+	    $(PYTHON) -m novwind.checks.kit_lvs build/gds/$$block.gds cells/$$block.cdl build/lvs/$$block --top $$block || status=1; \
+	    done; exit $$status
 
 # Magic's netlist from signoff's pex check is the capacitance comparison
 model: build/gds/fst.gds
@@ -83,14 +94,22 @@ search: build/deps.stamp
 search-q: build/deps.stamp
 	$(PYTHON) -m novwind.search --objective q --design designs/fst_q.toml --table designs/fst_q_search.txt
 
-# the committed schematic of the pad, from its design file
+# the committed schematics of the pad and the mux, from their design files
 netlists: build/deps.stamp
 	$(PYTHON) cells/esd_pad_spice.py designs/esd_pad.toml cells/esd_pad.spice
 	$(PYTHON) cells/esd_pad_spice.py designs/esd_pad.toml cells/esd_pad.cdl
+	$(PYTHON) cells/cal_mux_spice.py designs/cal_mux.toml cells/cal_mux.spice
+	$(PYTHON) cells/cal_mux_spice.py designs/cal_mux.toml cells/cal_mux.cdl
 
 # the studies behind designs/esd_pad.toml, each writing its table beside itself
 esd-studies: build/deps.stamp
 	for study in diodes units clamp timer budget leakage kit path; do $(PYTHON) studies/esd_pad_$$study.py || exit 1; done
+
+# the studies behind designs/cal_mux.toml; the crossings run on Magic's extraction and the schematic
+mux-studies: build/gds/cal_mux.gds
+	$(PYTHON) studies/cal_mux_width.py
+	signoff run signoff/cal_mux.toml --only pex
+	$(PYTHON) studies/cal_mux_crossings.py build/signoff/cal_mux/netlists/cal_mux.spice
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -10,8 +10,8 @@ written yet, the row says so and the part stands on ``signoff/pending``.
 
 fst (the transformer), its geometry checks, its subcircuit model per stack corner, the
 two-port extraction, the rf bench and the least-area search are built. esd_pad is designed,
-drawn and signed off on the project's own extraction of the drawing. cal_mux and the views are
-not built.
+drawn and signed off on the project's own extraction of the drawing. cal_mux is drawn and signed
+off on Magic's extraction. The views are not built.
 
 First review
 ------------
@@ -153,8 +153,13 @@ First review
      - The mux's R_on peaks near 2.0 V rather than at mid-rail, and the width that meets
        50 ohm puts about 1.4 pF on IN_A.
      - medium
-     - Not built yet (cal_mux).
-     - ``cal_mux:*``.
+     - The ron bench sweeps the input in 25 mV steps and the gates are sized on the full sweep
+       at ss, 125 C, 3.0 V. At the lengths rated for 3.3 V (0.6 / 0.5 um) 240 um reads 70.3 ohm,
+       so each device is 360 um: 46.9 ohm on the schematic and 49.2 ohm on the extraction, about
+       2.1 pF on IN_A at tt, resonating with 2.5 nH at 2.21 GHz. The width table is in the
+       report.
+     - ``studies/cal_mux_width.txt``, ``doc/cal_mux.md``, the r_on row of ``signoff run
+       signoff/cal_mux.toml``.
    * - B4
      - The clamp-width fault was missing (as L2).
      - medium

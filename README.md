@@ -6,13 +6,14 @@ blocks are built from a small set of layout primitives (via stacks, octagonal sp
 guard rings, diode and MOS finger arrays), so a coil or a pad is regenerated rather than redrawn.
 
 fst is drawn and signed off. esd_pad is drawn and signed off on the project's own extraction of
-the drawing, and cal_mux is not built yet. Every part of the specification
-that is not built or not met yet is a row of `signoff/pending`.
+the drawing, and cal_mux is drawn and signed off on Magic's. Their views (LEF, symbol, SPICE view
+and datasheet) are not built yet. Every part of the specification that is not built or not met yet
+is a row of `signoff/pending`.
 
 ## Set-up
 
     make         # installs the Python packages, builds every layout and the pad's extraction into build/
-    make test    # pytest, the own checks, the kit LVS runs on fst and esd_pad, and signoff run on every block
+    make test    # pytest, the own checks, the kit LVS runs on every block, and signoff run on every block
 
 Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and the `klayout` binary on
 the path. `make` installs the packages listed in `pyproject.toml` into the Python that runs it
@@ -236,6 +237,33 @@ sg13_hv_nmos in section 2.4 of the SG13G2 Process Specification, which the check
 kit. `python3 -m novwind.esd_hand designs/esd_pad.toml cells/esd_pad.spice` sets hand figures and
 a charge-ramp run beside the benches. `make test` runs both (`make esd-checks`).
 
+## cal_mux
+
+The calibration mux connects OUT to the balun (IN_A) while SEL is low and to the calibration port
+(IN_B) while SEL is high. Each path is a transmission gate of a 360 um sg13_hv_nmos and a 360 um
+sg13_hv_pmos at the lengths rated for 3.3 V, and an sg13_hv inverter (40 / 80 um) drives the gates'
+complement. `designs/cal_mux.toml` holds the sizes, and `cells/cal_mux_spice.py` writes
+`cells/cal_mux.spice` and `cells/cal_mux.cdl` from them (`make netlists`). The benches are in
+`benches/cal_mux/`, and the circuit, its width study, its figures at every corner and crossing and
+its layout are in `doc/cal_mux.md`.
+
+| port | role |
+|---|---|
+| IN_A | RF input from the balun, selected while SEL is low |
+| IN_B | calibration input, selected while SEL is high |
+| OUT | RF output |
+| SEL | select, VSS or VDD |
+| VDD, VSS | 3.3 V supply and ground, the bulks of the pmos and nmos |
+
+`make` draws the mux into `build/gds/cal_mux.gds` (`python3 -m novwind.blocks.cal_mux
+designs/cal_mux.toml build/gds/cal_mux.gds`) from `novwind.geometry.mos_array` devices, the pmos in
+an N+ ring and the whole block in one P+ ring. `signoff run signoff/cal_mux.toml` runs drc, lvs and
+Magic's extraction with resistance, and every row on the extraction at tt, ss and ff, r_on_mismatch
+over 30 samples at tt, and ends SIGNOFF PASS. `python3 -m novwind.mux_hand designs/cal_mux.toml
+cells/cal_mux.spice` sets hand figures for R_on, the insertion loss and the isolation beside the
+benches at tt and fails when one is off by more than its bound (`make mux-checks`, in `make test`).
+`make mux-studies` reruns the width study and the corner crossings.
+
 ## fst model
 
 `make model` writes one ngspice subcircuit per stack corner, `build/model/fst_nominal.sp`,
@@ -364,13 +392,15 @@ the corners of such a link. The generator's own segment list is never read.
 | `novwind.checks.guard_ring` | every Metal1 label of the top cell and the ring of tap Activ under it | no ring is labelled, a Metal1 label lies on no Activ, or a ring's Activ is not one closed loop, is neither a ptap nor an ntap, has two neighbouring contacts more than one contact pitch (0.34 um) apart, or its Metal1 is not a closed loop that covers every contact |
 | `novwind.checks.kit_lvs` | the kit's KLayout LVS deck on the GDS and `cells/fst.cdl` or `cells/esd_pad.cdl` | the deck's verdict line is not a match |
 | `novwind.checks.esd` | the esd bench on a pad netlist at ss, in `make test` the extraction | v_pad_pos_v passes 6 V or v_rail_peak_v passes 5.3 V |
+| `novwind.mux_hand` | the ron and ac benches on `cells/cal_mux.spice` at tt | R_on off its hand figure by more than 25 %, the insertion loss by more than 0.4 dB or the isolation by more than 1 dB |
 | kit DRC | the crossing cell alone at 2 and 4 tracks | the kit's deck reports anything |
 | `signoff run signoff/fst.toml` | kit DRC, LVS, extraction, the specification rows, the faults | see `signoff help` |
 
 Each own check of a layout runs as `python3 -m novwind.checks.NAME GDS` (the esd check takes a netlist), prints its table and a last line
 ending in PASS or FAIL, and exits non-zero on a failure. `make checks` runs the connectivity,
 symmetry, direction and rule checks on both transformers and the guard-ring and rule checks on
-`build/gds/esd_pad.gds`, and `make test` runs `make checks` between pytest and the kit LVS runs.
+`build/gds/esd_pad.gds` and `build/gds/cal_mux.gds`, and `make test` runs `make checks` between
+pytest and the kit LVS runs.
 
 The direction check takes the sense of a segment from the cross product of its midpoint (about
 the octagon's centre) and its direction. A segment within 5 degrees of the normal of the octagon

@@ -4,15 +4,17 @@ DESIGNS = fst fst_q
 LAYOUTS = $(DESIGNS:%=build/gds/%.gds) build/gds/fst_crossing_2.gds build/gds/fst_crossing_4.gds build/gds/esd_pad.gds \
 	build/gds/cal_mux.gds
 EXTRACTIONS = build/extract/esd_pad.spice
+CELLS = fst fst_q esd_pad cal_mux
+VIEWS = $(CELLS:%=build/views/%.spice) $(CELLS:%=build/views/%.sym) $(CELLS:%=build/views/%.lef)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FST_CHECKS = connectivity symmetry direction rules
 PAD_CHECKS = guard_ring rules
 BLOCKS = esd_pad cal_mux
 
 .PHONY: all deps test pytest checks esd-checks mux-checks lvs-kit signoff model search search-q netlists esd-studies \
-	mux-studies clean
+	mux-studies views datasheets clean
 
-all: $(LAYOUTS) $(EXTRACTIONS)
+all: $(LAYOUTS) $(EXTRACTIONS) $(VIEWS)
 
 deps: build/deps.stamp
 
@@ -46,6 +48,45 @@ build/gds/cal_mux.gds: designs/cal_mux.toml $(SOURCES) build/deps.stamp
 # the pad's devices, its 1 A path's wires and its wiring capacitance
 build/extract/esd_pad.spice: build/gds/esd_pad.gds designs/esd_pad.toml $(SOURCES) build/deps.stamp
 	$(PYTHON) -m novwind.extract.esd_pad designs/esd_pad.toml build/gds/esd_pad.gds $@
+
+# views of every cell, built here and compared with the committed ones in views/ by signoff
+build/views/fst.spice build/views/fst_q.spice: build/views/%.spice: build/gds/%.gds $(SOURCES) build/deps.stamp
+	$(PYTHON) -m novwind.views.spice $* $@
+
+build/views/esd_pad.spice build/views/cal_mux.spice: build/views/%.spice: designs/%.toml $(SOURCES) build/deps.stamp
+	$(PYTHON) -m novwind.views.spice $* $@
+
+# abstracts from the layouts, each port on its own net's metal
+build/views/fst.lef build/views/fst_q.lef: build/views/%.lef: build/gds/%.gds $(SOURCES) build/deps.stamp
+	$(PYTHON) -m novwind.views.lef $< $@ --ports "P1 P2 P3 P4"
+
+build/views/esd_pad.lef: build/gds/esd_pad.gds $(SOURCES) build/deps.stamp
+	$(PYTHON) -m novwind.views.lef $< $@ --ports "PAD VDD VSS"
+
+build/views/cal_mux.lef: build/gds/cal_mux.gds $(SOURCES) build/deps.stamp
+	$(PYTHON) -m novwind.views.lef $< $@ --ports "IN_A IN_B OUT SEL VDD VSS"
+
+# symbols: signals left to right, supplies top and bottom; the transformers take a corner
+build/views/fst.sym build/views/fst_q.sym: build/views/%.sym: $(SOURCES) build/deps.stamp
+	$(PYTHON) -m novwind.views.symbol $* $@ --ports "P1 P2 P3 P4 SUB" --right "P2 P4" --corner nominal \
+	    --lvs-ports "P1 P2 P3 P4"
+
+build/views/esd_pad.sym: $(SOURCES) build/deps.stamp
+	$(PYTHON) -m novwind.views.symbol esd_pad $@ --ports "PAD VDD VSS"
+
+build/views/cal_mux.sym: $(SOURCES) build/deps.stamp
+	$(PYTHON) -m novwind.views.symbol cal_mux $@ --ports "IN_A IN_B OUT SEL VDD VSS" --in SEL --right OUT
+
+# the committed views, rebuilt
+views: $(VIEWS)
+	mkdir -p views
+	cp $(VIEWS) views/
+
+# datasheets from a whole sign-off run of each cell, made right after its run
+datasheets: all
+	for cell in $(CELLS); do \
+	    signoff run signoff/$$cell.toml || exit 1; \
+	    $(PYTHON) -m novwind.views.datasheet $$cell || exit 1; done
 
 test: all
 	$(MAKE) --no-print-directory -k pytest checks esd-checks mux-checks lvs-kit signoff

@@ -264,6 +264,29 @@ cells/cal_mux.spice` sets hand figures for R_on, the insertion loss and the isol
 benches at tt and fails when one is off by more than its bound (`make mux-checks`, in `make test`).
 `make mux-studies` reruns the width study and the corner crossings.
 
+## Views
+
+Every cell ships the views that a designer places it with. They are committed in `views/` and
+`datasheets/`, and `make` builds the views again into `build/views/`, where signoff's rebuilt check
+compares them with the committed ones. `make views` copies the built views over the committed ones
+after a change.
+
+| view | fst, fst_q | esd_pad | cal_mux | written by |
+|---|---|---|---|---|
+| `views/CELL.lef` | CLASS BLOCK; P1 and P2 the leads above the metal-resistor markers, P3 and P4 the whole coils; the markers' metal under OBS | PAD, VDD and VSS with every metal of their nets; the inner nets under OBS | the six ports on their own metal | `python3 -m novwind.views.lef GDS OUT --ports "..."` |
+| `views/CELL.sym` | xschem symbol, P1 P3 left, P2 P4 right, SUB below; its `corner` picks the model subcircuit | PAD left, VDD above, VSS below | IN_A, IN_B and SEL left, OUT right, VDD above, VSS below | `python3 -m novwind.views.symbol CELL OUT --ports "..."` |
+| `views/CELL.spice` | the model subcircuits `CELL_nominal`, `CELL_thin` and `CELL_thick` (ports P1 P2 P3 P4 SUB) | the schematic with the kit's device names | the schematic with the kit's device names | `python3 -m novwind.views.spice CELL OUT` |
+| `datasheets/CELL.md` | ports, every row at every corner with its margin and run, the open rows, plots | as fst | as fst | `python3 -m novwind.views.datasheet CELL` |
+
+`make datasheets` runs `signoff run` on each cell and writes its datasheet right after, because
+every run empties the cell's folder under `build/signoff/`. A datasheet names its run by signoff's
+version, the verdict, the time of the run's report and a short hash over its inputs, and refuses a
+run whose values miss a row or a corner. signoff's lef check passes on every cell's LEF (`lef` in
+each `[[cell]]`). The symbols include the
+SPICE view from the library path, so `views/` goes on `XSCHEM_LIBRARY_PATH`. A LEF places every
+port's pins in the GDS's own coordinates, with ORIGIN at minus the lower-left corner, which is how
+signoff and KLayout read it.
+
 ## fst model
 
 `make model` writes one ngspice subcircuit per stack corner, `build/model/fst_nominal.sp`,

@@ -143,8 +143,8 @@ netlists: build/deps.stamp
 	$(PYTHON) cells/cal_mux_spice.py designs/cal_mux.toml cells/cal_mux.cdl
 
 # the studies behind designs/esd_pad.toml, each writing its table beside itself
-esd-studies: build/deps.stamp
-	for study in diodes units clamp timer budget leakage kit path; do $(PYTHON) studies/esd_pad_$$study.py || exit 1; done
+esd-studies: build/extract/esd_pad.spice
+	for study in diodes units clamp timer budget leakage kit path crossings draw; do $(PYTHON) studies/esd_pad_$$study.py || exit 1; done
 
 # the studies behind designs/cal_mux.toml; the crossings run on Magic's extraction and the schematic
 mux-studies: build/gds/cal_mux.gds

@@ -4,7 +4,8 @@ Design review
 The plan of novwind was reviewed once before any design work, for ordinary operation, for
 limits and errors, and for budgets. A second review of the plan followed later, a third
 worked the drawn transformer through the changed plan, and a fourth built the ESD pad's timer,
-chain and clamp at schematic level. This table keeps every finding of all four, with the case that fails, how serious it is, what was done about
+chain and clamp at schematic level. A fifth reviewed the pad's circuit once more, with a seeded
+random draw of changes. This table keeps every finding of all five, with the case that fails, how serious it is, what was done about
 it and the test or run that now covers it. Where the part a finding concerns is not drawn or
 written yet, the row says so and the part stands on ``signoff/pending``.
 
@@ -318,3 +319,66 @@ Fourth review
      - ``studies/esd_pad_path.txt``, ``tests/test_esd_extract.py``, the v_pad_pos row of
        ``signoff run signoff/esd_pad.toml`` on the extraction and the own esd check in
        ``make test``.
+
+Fifth review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - No bench held the clamp's drain through a whole HBM event, so a timer that ends too soon
+       went unseen. A copy with 7 of 10 timer segments bridged puts the rail at 9.43 V at ss in a
+       2 kV HBM discharge, against the 5.3 V drain breakdown of the sg13_hv_nmos.
+     - high
+     - ``benches/esd_pad/hbm.sp`` runs the human-body network (100 pF, 1.5 kohm, 7.5 uH) in
+       four modes, PAD positive and negative against grounded VSS with VDD open and against
+       grounded VDD with VSS open. The project's own binding rows hold the rail at 5.3 V in
+       every mode, the worst 3.913 V (neg_vdd, ss) on the extraction. The stretch pad rows at
+       6 V miss in neg_vdd at every corner (up to 7.505 V) and in pos_vss at ss (6.319 V), and
+       both stand on ``signoff/pending``.
+     - The ``hbm_rail_*`` and ``hbm_pad_*`` rows of ``signoff run signoff/esd_pad.toml``,
+       ``tests/test_esd_hbm.py``, the bridged-timer line of the HBM section of
+       ``doc/esd_pad.md``.
+   * - G2
+     - The kit pad's study stopped each run at 900 s of wall clock, so which events finished
+       depended on the machine, and figures printed before the stop were shown as results. Two
+       came from transients that ngspice had given up on (9.63 V at ss after 0.23 ns, and 17.8 V
+       with the supply pad at tt).
+     - medium
+     - Study transients are limited by a count of time points (``stop after`` before each
+       transient, ``novwind.sim.run_counted``). A transient that stops short of its end time is
+       reported unfinished with its count and the time it reached, and its figures are dropped.
+       The wall-clock limit is only a hang guard, which fails the run. At 10000 points, 3 of the
+       kit study's 12 events finish.
+     - ``tests/test_sim_count.py``, ``studies/esd_pad_kit.txt``.
+   * - G3
+     - A random draw of sixteen changes to the pad's schematic, judged by every esd_pad row at
+       tt, ss and ff and by the own esd check, let seven through. The HBM bench catches one, the
+       timer with 7 of 10 segments bridged. A drop of 6 vias in one crossing of both transformer
+       coils breaks no row.
+     - medium
+     - The other four pad changes and the via drop are cases in ``tests/cases/draw`` run beside
+       the clean design, each on ``signoff/pending`` with the figure that moved and why no row
+       sees it. Halving the first inverter's nmos fails ramp_trigger only at ff, 125 C, 3.0 V,
+       wcs (2.26 mA), outside the locked corners. The timer changes raise the HBM rail after the
+       gate falls (3.68 V at ss) but not its peak. The via drop raises R_DC by 3.5 % (thick) to
+       7.1 % (thin), and no row bounds R_DC.
+     - ``studies/esd_pad_draw.txt`` (run of 2026-12-25 13:41 UTC), ``tests/test_draw.py``, the
+       ``missing:esd_pad:draw/*`` and ``missing:fst:draw/via_drop_both`` rows of
+       ``signoff/pending``.
+   * - G4
+     - ``novwind/checks/esd.py`` read the drain-breakdown bound through
+       ``novwind/model/stack.py``, an import from the checks up into the model.
+     - low
+     - The reading of the process specification (its pages, section headings and rows) moved
+       to ``novwind/process_spec.py`` beside the kit module. The model, the checks, the blocks
+       and the extraction read it from there. The transformer's outputs did not change.
+     - ``tests/test_layering.py``, the byte-identity tests of the transformer.
+

@@ -11,11 +11,10 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from novwind import kit, sim
+from novwind import kit, process_spec, sim
 from novwind.blocks import cal_mux
 from novwind.blocks.cal_mux import BENCHES, LIMITS
 from novwind.geometry import mos_array
-from novwind.model import stack
 
 CORNER = "tt"
 FREQUENCY_HZ = 1e9
@@ -65,10 +64,10 @@ class Opinion:
 
 def thresholds_v(text=None):
     """Target threshold magnitude of each kind, from its section of the process specification."""
-    text = stack.spec_text() if text is None else text
+    text = process_spec.spec_text() if text is None else text
     found, section = {}, None
     for line in text.split("\n"):
-        heading = stack.HEADING.match(line.rstrip())
+        heading = process_spec.HEADING.match(line.rstrip())
         if heading:
             section = heading.group(1)
             continue
@@ -77,11 +76,11 @@ def thresholds_v(text=None):
             if match and section == wanted and kind not in found:
                 low, target, high = (float(value.replace(",", ".")) for value in match.groups())
                 if not min(low, high) <= target <= max(low, high) or not 0.2 < abs(target) < 1.5:
-                    raise HandError(f"implausible {row} of {target} V in the {stack.SPEC_TITLE}")
+                    raise HandError(f"implausible {row} of {target} V in the {process_spec.SPEC_TITLE}")
                 found[kind] = abs(target)
     for kind, (row, wanted) in THRESHOLD_ROWS.items():
         if kind not in found:
-            raise HandError(f"no {row} row in section {wanted} of the {stack.SPEC_TITLE}")
+            raise HandError(f"no {row} row in section {wanted} of the {process_spec.SPEC_TITLE}")
     return found
 
 

@@ -19,12 +19,20 @@ PASSIVES = ("typ", "bcs", "wcs")
 
 # a hung run is stopped here; the 20 us supply ramp itself takes about 2 s
 RUN_LIMIT_S = 600
+TRANSIENT = re.compile(r"^\s*tran\b", re.IGNORECASE)
+REACHED = re.compile(r"^transient_reached (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15}
 FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 # ngspice warns and goes on for a dropped line or a failed measure
-ERRORS = re.compile(r"^(error|.*\berror\b:)|no such vector|singular matrix|could not find|unknown subckt|timestep too small"
-                    r"|is not a valid \w+ instance line|can't find model|meas\w*: failed|Undefined parameter"
-                    r"|can't evaluate|not available", re.IGNORECASE | re.MULTILINE)
+FAILURES = (r"^(error|.*\berror\b:)|no such vector|singular matrix|could not find|unknown subckt"
+            r"|is not a valid \w+ instance line|can't find model|meas\w*: failed|Undefined parameter"
+            r"|can't evaluate|not available")
+ERRORS = re.compile(FAILURES + "|timestep too small", re.IGNORECASE | re.MULTILINE)
+# a count-limited run lists a transient that ngspice gives up on as unfinished
+COUNTED_ERRORS = re.compile(FAILURES, re.IGNORECASE | re.MULTILINE)
+GAVE_UP = re.compile(r"timestep too small;[^\n]*?(?:trouble with (\S+ \S+))?\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -128,8 +136,122 @@ def batch(deck, folder, name, suffix="sp", limit_s=RUN_LIMIT_S, errors=ERRORS, e
     return output
 
 
-def run(deck, corner, cells, folder, name="bench", params=None, limit_s=RUN_LIMIT_S):
-    """Run a bench deck at one corner in its own folder; returns its figures."""
+@dataclasses.dataclass(frozen=True)
+class Transient:
+    end: float
+    limit: int
+    points: int
+    reached: float
+    figures: dict = dataclasses.field(default_factory=dict)
+    cause: str = ""
+
+    @property
+    def finished(self):
+        # a run that ends on exactly its last allowed point is counted as stopped
+        return self.points < self.limit and self.reached >= self.end * (1 - 1e-5)
+
+    def describe(self):
+        if self.finished:
+            return f"finished: {self.points} points, {self.end:g} s"
+        text = f"unfinished: {self.points} points, reached {self.reached:.4g} s of {self.end:g} s"
+        return f"{text}, {self.cause}" if self.cause else text
+
+
+@dataclasses.dataclass(frozen=True)
+class Counted:
+    figures: dict
+    transients: list
+
+    @property
+    def finished(self):
+        return all(transient.finished for transient in self.transients)
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise SimulationError(f"{text} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def limit_points(deck, points):
+    """The deck with every transient of its control block stopped after a number of time points.
+
+    ngspice drops a pending stop on reset and keeps an unspent one for the next analysis, so each
+    transient gets its own stop just before it and a delete just after it. A stop that falls on the
+    last point of a transient leaves a pause pending, which would halt the next transient after its
+    first point, so a one-point ac analysis takes it up and the bench's own plot is set back."""
+    if isinstance(points, bool) or not isinstance(points, int) or points < 2:
+        raise SimulationError(f"a point count must be a whole number of at least 2, not {points!r}")
+    lines = []
+    ends = []
+    control = False
+    for line in deck.splitlines():
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            control = True
+        elif word.startswith(".endc"):
+            control = False
+        if not (control and TRANSIENT.match(line)):
+            lines.append(line)
+            continue
+        fields = line.split()
+        if len(fields) < 3:
+            raise SimulationError(f"{line.strip()}: a transient without an end time")
+        ends.append(spice_number(fields[2]))
+        lines += [f"stop after {points}", line,
+                  "let transient_points = length(time)", "let transient_reached = time[length(time) - 1]",
+                  "echo transient_reached $&transient_points $&transient_reached $curplot", "delete all",
+                  f"if transient_points >= {points}", "set transient_plot = $curplot", "ac lin 1 1 1",
+                  "setplot $transient_plot", "end"]
+    if not ends:
+        raise SimulationError("a point count was given, but the deck has no transient in its control block")
+    return "\n".join(lines) + "\n", ends
+
+
+def read_counted(output, ends, points):
+    """The figures of a count-limited run, dropping those printed after a transient that stopped."""
+    marks = list(REACHED.finditer(output))
+    if len(marks) != len(ends):
+        raise SimulationError(f"{len(ends)} transients were run, but {len(marks)} reported how far they came")
+    figures(output)
+    gave_up = list(GAVE_UP.finditer(output))
+
+    # a transient that fails before its first point leaves the plot of the one before it current
+    plots = [mark.group(3) for mark in marks]
+    if len(set(plots)) != len(plots):
+        raise SimulationError(f"transients share a plot ({', '.join(plots)}), so one of them did not run")
+
+    # figures before the first transient stand, those after a transient only if it finished
+    found = figures(output[:marks[0].start()])
+    transients = []
+    for index, (mark, end) in enumerate(zip(marks, ends)):
+        try:
+            done, reached = float(mark.group(1)), float(mark.group(2))
+        except ValueError:
+            raise SimulationError(f"{mark.group(0).strip()}: not a count and a time") from None
+        if not (done.is_integer() and math.isfinite(reached)):
+            raise SimulationError(f"{mark.group(0).strip()}: not a count and a time")
+        transient = Transient(end, points, int(done), reached)
+
+        # one that ended short of both its count and its end time is one that ngspice gave up on, in order
+        if done < points and not transient.finished:
+            if not gave_up:
+                raise SimulationError(f"a transient ended at {reached:g} s of {end:g} s after {int(done)} points "
+                                      "with no reason given")
+            where = gave_up.pop(0).group(1)
+            transient = dataclasses.replace(transient, cause="timestep too small" + (f" in {where}" if where else ""))
+        if transient.finished:
+            stop = marks[index + 1].start() if index + 1 < len(marks) else len(output)
+            transient = dataclasses.replace(transient, figures=figures(output[mark.end():stop]))
+            found.update(transient.figures)
+        transients.append(transient)
+    if gave_up:
+        raise SimulationError(f"ngspice gave up on more transients than ended short: {gave_up[0].group(0).strip()}")
+    return Counted(found, transients)
+
+
+def _simulate(deck, corner, cells, folder, name, params, limit_s, errors=ERRORS):
     folder = Path(folder)
     for path in cells:
         if not Path(path).is_file():
@@ -137,11 +259,34 @@ def run(deck, corner, cells, folder, name="bench", params=None, limit_s=RUN_LIMI
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     try:
-        output = batch(compose(deck, corner, cells, params), folder, name, limit_s=limit_s,
-                       environment={"SPICE_USERINIT_DIR": str(folder.resolve())})
+        return batch(compose(deck, corner, cells, params), folder, name, limit_s=limit_s, errors=errors,
+                     environment={"SPICE_USERINIT_DIR": str(folder.resolve())})
     except SimulationError as error:
         raise SimulationError(f"{error} at {corner.name}") from None
-    return figures(output)
+
+
+def run(deck, corner, cells, folder, name="bench", params=None, limit_s=RUN_LIMIT_S, points=None):
+    """Run a bench deck at one corner in its own folder; returns its figures.
+
+    Given a point count, every transient stops after that many time points, and a run in which
+    one stops fails."""
+    if points is None:
+        return figures(_simulate(deck, corner, cells, folder, name, params, limit_s))
+    result = run_counted(deck, corner, cells, folder, name, points, params, limit_s)
+    for transient in result.transients:
+        if not transient.finished:
+            raise SimulationError(f"{name} at {corner.name}: {transient.describe()}")
+    return result.figures
+
+
+def run_counted(deck, corner, cells, folder, name, points, params=None, limit_s=RUN_LIMIT_S):
+    """Run a bench deck with every transient stopped after a number of time points.
+
+    Returns the figures of the transients that reached their end time and, for each transient,
+    its count and the time it reached. The wall-clock limit is only a guard against a hung run."""
+    limited, ends = limit_points(deck, points)
+    output = _simulate(limited, corner, cells, folder, name, params, limit_s, COUNTED_ERRORS)
+    return read_counted(output, ends, points)
 
 
 def figures(output):

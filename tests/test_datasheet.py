@@ -89,3 +89,12 @@ def test_pending_rows_go_to_the_cell_their_key_names():
     assert [key for key, _ in datasheet.pending("fst")] == ["fst:lvs:fst"]
     assert [key for key, _ in datasheet.pending("fst_q")] == ["fst_q:lvs:fst", "missing:fst_q:views"]
     assert [key for key, _ in datasheet.pending("esd_pad")] == ["stretch:esd_pad:c_pad"]
+
+
+def test_the_projects_own_rows_join_the_locked_ones():
+    from novwind.views import datasheet
+
+    _, limits, _ = datasheet.configuration("esd_pad")
+    names = [spec["name"] for spec in limits["spec"]]
+    assert "v_pad_pos" in names and "hbm_rail_neg_vdd" in names
+    assert len(names) == len(set(names))

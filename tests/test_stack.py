@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from novwind import kit
+from novwind import kit, process_spec
 from novwind.model import stack
 
 CORNERS = (stack.THIN, stack.NOMINAL, stack.THICK)
@@ -22,7 +22,7 @@ def kit_copy(tmp_path):
 
 
 def serve_text(monkeypatch, text):
-    monkeypatch.setattr(stack, "_spec_text", lambda path: text)
+    monkeypatch.setattr(process_spec, "_spec_text", lambda path: text)
 
 
 def text_without(word):

@@ -12,10 +12,9 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from novwind import kit, sim
+from novwind import kit, process_spec, sim
 from novwind.blocks.esd_pad import LayoutError, _grid, _Sheet, _unit_boxes, write_gds
 from novwind.geometry import mos_array, pcell
-from novwind.model import stack
 
 PORTS = "IN_A IN_B OUT SEL VDD VSS"
 ROOT = Path(__file__).resolve().parents[2]
@@ -35,7 +34,7 @@ class DesignError(ValueError):
 
 @lru_cache(maxsize=None)
 def _spec_text():
-    return stack.spec_text()
+    return process_spec.spec_text()
 
 
 def rated_length_um(kind, text=None):
@@ -43,7 +42,7 @@ def rated_length_um(kind, text=None):
     text = _spec_text() if text is None else text
     section = None
     for line in text.split("\n"):
-        heading = stack.HEADING.match(line.rstrip())
+        heading = process_spec.HEADING.match(line.rstrip())
         if heading:
             section = heading.group(1)
             continue
@@ -52,9 +51,9 @@ def rated_length_um(kind, text=None):
             volts, length = (float(group.replace(",", ".")) for group in match.groups())
             if volts < 3.3 or not 0.1 < length < 5:
                 raise kit.KitError(f"implausible gate rating {volts} V for LG >= {length} um in section "
-                                   f"{section} of the {stack.SPEC_TITLE}")
+                                   f"{section} of the {process_spec.SPEC_TITLE}")
             return length
-    raise kit.KitError(f"no gate rating line in section {RATING_SECTIONS[kind]} of the {stack.SPEC_TITLE}")
+    raise kit.KitError(f"no gate rating line in section {RATING_SECTIONS[kind]} of the {process_spec.SPEC_TITLE}")
 
 
 @lru_cache(maxsize=None)
@@ -124,7 +123,7 @@ def check(design):
             rated = rated_length_um(kind)
             if length < rated - 1e-9:
                 raise DesignError(f"{name}.{kind}_length_um = {length} um is under the {rated:g} um at which section "
-                                  f"{RATING_SECTIONS[kind]} of the {stack.SPEC_TITLE} rates the gate for 3.3 V")
+                                  f"{RATING_SECTIONS[kind]} of the {process_spec.SPEC_TITLE} rates the gate for 3.3 V")
             width = _length(table, f"{kind}_width_um", name)
             fingers = width / finger
             if abs(fingers - round(fingers)) > 1e-6:

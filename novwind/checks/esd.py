@@ -10,9 +10,8 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from novwind import kit, sim
+from novwind import kit, process_spec, sim
 from novwind.blocks.esd_pad import BENCHES, LIMITS
-from novwind.model import stack
 
 BENCH = BENCHES / "esd.sp"
 CORNER = "ss"
@@ -42,19 +41,19 @@ def pad_limit_v(limits=LIMITS):
 
 def drain_breakdown_v(text=None):
     """Minimum drain breakdown of the sg13_hv_nmos, from its section of the process specification."""
-    text = stack.spec_text() if text is None else text
+    text = process_spec.spec_text() if text is None else text
     section = None
     for line in text.split("\n"):
-        heading = stack.HEADING.match(line.rstrip())
+        heading = process_spec.HEADING.match(line.rstrip())
         if heading:
             section = heading.group(1)
         match = re.search(rf"\b{BREAKDOWN_ROW}\s+V\s+(\d+[.,]\d+)\s", line)
         if match and section == BREAKDOWN_SECTION:
             value = float(match.group(1).replace(",", "."))
             if not 1 < value < 20:
-                raise EsdCheckError(f"implausible {BREAKDOWN_ROW} of {value} V in the {stack.SPEC_TITLE}")
+                raise EsdCheckError(f"implausible {BREAKDOWN_ROW} of {value} V in the {process_spec.SPEC_TITLE}")
             return value
-    raise EsdCheckError(f"no {BREAKDOWN_ROW} row in section {BREAKDOWN_SECTION} of the {stack.SPEC_TITLE}")
+    raise EsdCheckError(f"no {BREAKDOWN_ROW} row in section {BREAKDOWN_SECTION} of the {process_spec.SPEC_TITLE}")
 
 
 def judge(figures, pad_limit, rail_limit):

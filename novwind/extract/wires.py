@@ -2,7 +2,7 @@
 
 import re
 
-from novwind import kit
+from novwind import kit, process_spec
 from novwind.geometry.via_stack import via_array
 from novwind.model import stack
 
@@ -18,7 +18,7 @@ class WireError(ValueError):
 def temperature_coefficients():
     """First-order temperature coefficient (1/K) of each metal's sheet resistance, from the process
     specification's rows."""
-    text = stack.spec_text()
+    text = process_spec.spec_text()
     found = {}
     for metal, row in TC_ROWS.items():
         match = re.search(rf"{row}\s+ppm/K\s+([0-9.]+)", text)

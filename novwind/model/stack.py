@@ -2,14 +2,12 @@ import functools
 import re
 from dataclasses import dataclass
 
-import pypdf
-
-from novwind import kit
+from novwind import kit, process_spec
+from novwind.process_spec import NUMBER as _NUMBER
+from novwind.process_spec import SPEC_FILE, SPEC_TITLE, HEADING, SpecParseError, SpecRow, spec_text  # noqa: F401
 
 ITF_FILE = "libs.tech/parasitics/itf/sg13g2_typ.itf"
-SPEC_FILE = "libs.doc/doc/SG13G2_os_process_spec.pdf"
 ITF_TITLE = "SG13G2 typical interconnect technology file"
-SPEC_TITLE = "SG13G2 Process Specification"
 SUBSTRATE_FIGURE = "Fig. 1.1.2"
 
 EPSILON0 = 8.8541878128  # aF/um
@@ -74,19 +72,6 @@ class ItfLayer:
 
 
 @dataclass(frozen=True)
-class SpecRow:
-    name: str
-    minimum: float
-    target: float
-    maximum: float
-    section: str
-
-    @property
-    def source(self):
-        return f"{SPEC_TITLE}, section {self.section}, row {self.name}"
-
-
-@dataclass(frozen=True)
 class Metal:
     name: str
     bottom: Value
@@ -121,10 +106,6 @@ class Substrate:
     permittivity: Value
 
 
-class SpecParseError(kit.KitError):
-    pass
-
-
 def _unique(sources):
     return tuple(dict.fromkeys(sources))
 
@@ -135,10 +116,7 @@ def _check_corner(corner):
 
 
 def _kit_file(relative, title, pdk_root):
-    path = kit.kit_root(pdk_root=pdk_root) / relative
-    if not path.is_file():
-        raise kit.KitError(f"the {title} is missing from the kit")
-    return path
+    return process_spec.kit_file(relative, title, pdk_root)
 
 
 # itf
@@ -222,69 +200,9 @@ def _itf_stack(pdk_root):
     return layers, conductors, _nominal_positions(layers)
 
 
-# process specification
-
-def _describe(error):
-    # an OSError names the file, and no kit path may reach a report
-    if isinstance(error, OSError):
-        return error.strerror or type(error).__name__
-    return f"{type(error).__name__}: {error}"
-
-
-@functools.lru_cache(maxsize=None)
-def _spec_text(path):
-    # pypdf raises many exception types on a damaged file, so every one becomes a kit error
-    try:
-        reader = pypdf.PdfReader(path)
-        pages = [page.extract_text(extraction_mode="layout") for page in reader.pages]
-    except Exception as error:
-        raise kit.KitError(f"the {SPEC_TITLE} in the kit cannot be read ({_describe(error)})") from error
-    return "\f".join(pages)
-
-
-def spec_text(pdk_root=None):
-    """Text of the process specification, one form feed between pages."""
-    return _spec_text(str(_kit_file(SPEC_FILE, SPEC_TITLE, pdk_root)))
-
-
-_NUMBER = r"(-?\d+(?:\.\d+)?)"
-HEADING = re.compile(r"^\s{0,3}(\d+\.\d+)\s+[A-Z][^.]*$")
-
-
-def _parse_rows(text, names):
-    rows = {}
-    patterns = {name: re.compile(rf"(?<![\w/]){re.escape(name)}\s+\S+\s+{_NUMBER}\s+{_NUMBER}\s+{_NUMBER}\b") for name in names}
-    for page in text.split("\f"):
-        section = None
-        for line in page.split("\n"):
-            heading = HEADING.match(line.rstrip())
-            if heading:
-                section = heading.group(1)
-                continue
-            for name, pattern in patterns.items():
-                match = None if name in rows else pattern.search(line)
-                if not match:
-                    continue
-                if section is None:
-                    raise SpecParseError(f"row {name} has no section heading above it on its page of the {SPEC_TITLE}")
-                low, target, high = (float(group) for group in match.groups())
-                rows[name] = SpecRow(name, low, target, high, section)
-    return rows
-
-
 def read_spec_rows(pdk_root=None, names=SPEC_ROWS):
     """Min, target and max of the named rows of the process specification."""
-    rows = _parse_rows(spec_text(pdk_root), names)
-    missing = [name for name in names if name not in rows]
-    if missing:
-        raise SpecParseError(f"rows not found in the {SPEC_TITLE}: {', '.join(missing)}")
-    for row in rows.values():
-        if not row.minimum <= row.target <= row.maximum or row.minimum <= 0:
-            raise SpecParseError(
-                f"implausible limits for {row.name} in the {SPEC_TITLE} "
-                f"(min {row.minimum:g}, target {row.target:g}, max {row.maximum:g})"
-            )
-    return rows
+    return process_spec.read_spec_rows(pdk_root, names)
 
 
 def _pick(row, corner):

@@ -135,6 +135,9 @@ def configuration(name):
         table = _toml(ROOT / path)
         for key in limits:
             limits[key] += table.get(key, [])
+    # the project's own rows, which the configuration adds to the locked ones
+    for key in limits:
+        limits[key] += config.get(key, [])
     if not limits["spec"] or not limits["corner"]:
         raise DatasheetError(f"the limits of {name} hold no [[spec]] or no [[corner]] entries")
     cells = config.get("cell", [])

@@ -228,13 +228,18 @@ resistance of every wire of the 1 A path as a network at the thin corner, and th
 capacitance that `novwind.extract.capacitance` finds in the GDS. signoff/esd_pad.toml names it as
 the pad's `extracted` netlist, and `signoff run signoff/esd_pad.toml` measures every row on it at
 tt, ss and ff and ends SIGNOFF PASS. The c_pad stretch row is missed at 402.7 fF and stands on
-`signoff/pending`. `studies/esd_pad_crossings.py` runs the esd and dc benches at the corner
-crossings outside CI. `cells/esd_pad.cdl` is the same netlist as `cells/esd_pad.spice`
+`signoff/pending`. The hbm bench (`benches/esd_pad/hbm.sp`) discharges a 2 kV human-body model
+into PAD in the four stress modes, and the project's own rows in `signoff/esd_pad.toml` hold the
+clamp's drain under 5.3 V in each and print the pad's voltage as stretch rows, two of which miss.
+`studies/esd_pad_crossings.py` runs the esd and dc benches at the corner crossings outside CI, and
+`studies/esd_pad_draw.py` runs the changes of the review's random draw that no row sees, each a
+patch in `tests/cases/draw/` with its row in `signoff/pending` (`make esd-studies`). `cells/esd_pad.cdl` is the same netlist as `cells/esd_pad.spice`
 written by device letter, which the kit's KLayout LVS deck reads (`make lvs-kit`). The own esd
 check (`python3 -m novwind.checks.esd build/extract/esd_pad.spice`) runs the esd bench at ss and
 fails when the pad passes 6 V or the rail passes 5.3 V, the minimum drain breakdown of the
 sg13_hv_nmos in section 2.4 of the SG13G2 Process Specification, which the check reads from the
-kit. `python3 -m novwind.esd_hand designs/esd_pad.toml cells/esd_pad.spice` sets hand figures and
+kit through `novwind.process_spec`, the reader of the specification that the model and the checks
+share. `python3 -m novwind.esd_hand designs/esd_pad.toml cells/esd_pad.spice` sets hand figures and
 a charge-ramp run beside the benches. `make test` runs both (`make esd-checks`).
 
 ## cal_mux

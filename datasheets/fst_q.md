@@ -1,6 +1,6 @@
 # fst_q
 
-fst_q is the fully symmetrical 1:1 transformer at the point of highest peak Q. Its layout is `build/gds/fst_q.gds`. This datasheet was written by `python3 -m novwind.views.datasheet fst_q` from the sign-off run `1.6c-OPEN-20261225T131633Z-1f76de3c` and is rebuilt, never edited by hand.
+fst_q is the fully symmetrical 1:1 transformer at the point of highest peak Q. Its layout is `build/gds/fst_q.gds`. This datasheet was written by `python3 -m novwind.views.datasheet fst_q` from the sign-off run `1.6c-OPEN-20261225T150024Z-1f76de3c` and is rebuilt, never edited by hand.
 
 The run's verdict was SIGNOFF OPEN.
 
@@ -29,18 +29,18 @@ Values are in the unit of the row's limit. The margin is the distance to the nea
 
 | row | definition | limit | kind | nominal | thin | thick | worst margin | status | run |
 |---|---|---|---|---|---|---|---|---|---|
-| l_primary | primary inductance P1-P3 at 1 GHz, Im(1/Y11)/(2 pi f), secondary open | at least 2.5 nH | binding | 2.9872 | 2.9667 | 2.998 | 0.46667 nH (18.7 % of the limit) at thin | met | `1.6c-OPEN-20261225T131633Z-1f76de3c` |
-| l_secondary | secondary inductance P2-P4 at 1 GHz, primary open | at least 2.5 nH | binding | 2.9872 | 2.9667 | 2.998 | 0.46667 nH (18.7 % of the limit) at thin | met | `1.6c-OPEN-20261225T131633Z-1f76de3c` |
-| width | bounding box width of the drawn cell | at most 180 um | binding | 180 | 180 | 180 | 0 um (0.0 % of the limit) at the layout | met | `1.6c-OPEN-20261225T131633Z-1f76de3c` |
-| height | bounding box height of the drawn cell | at most 180 um | binding | 177 | 177 | 177 | 3 um (1.7 % of the limit) at the layout | met | `1.6c-OPEN-20261225T131633Z-1f76de3c` |
-| l_mismatch | 100 \|L_pri - L_sec\| / mean, at 1 GHz, each coil from its own drawn polygons | at most 1 % | binding | 4.8835e-07 | 0 | 1.6602e-07 | 1 % at nominal | met | `1.6c-OPEN-20261225T131633Z-1f76de3c` |
-| rdc_mismatch | 100 \|R_DC,pri - R_DC,sec\| / mean, vias included, each coil from its own drawn polygons | at most 1 % | binding | 0 | 0 | 0 | 1 % at nominal | met | `1.6c-OPEN-20261225T131633Z-1f76de3c` |
-| coupling | coupling coefficient at 1 GHz from Z-parameters | at least 0.7 | binding | 0.79325 | 0.83597 | 0.74506 | 0.045056 (6.4 % of the limit) at thick | met | `1.6c-OPEN-20261225T131633Z-1f76de3c` |
-| srf_primary | self-resonance of the primary, secondary open | at least 6 GHz | binding | 13.155 | 12.209 | 14.341 | 6.209 GHz (103.5 % of the limit) at thin | met | `1.6c-OPEN-20261225T131633Z-1f76de3c` |
-| srf_secondary | self-resonance of the secondary, primary open | at least 6 GHz | binding | 13.155 | 12.209 | 14.341 | 6.209 GHz (103.5 % of the limit) at thin | met | `1.6c-OPEN-20261225T131633Z-1f76de3c` |
-| q_primary | peak Im(1/Y11)/Re(1/Y11) of the primary below its SRF | at least 6 | stretch | 3.7399 | 2.9644 | 4.6813 | -3.0356 (-50.6 % of the limit) at thin | missed | `1.6c-OPEN-20261225T131633Z-1f76de3c` |
-| q_secondary | peak quality factor of the secondary below its SRF | at least 6 | stretch | 3.7399 | 2.9644 | 4.6813 | -3.0356 (-50.6 % of the limit) at thin | missed | `1.6c-OPEN-20261225T131633Z-1f76de3c` |
-| l_per_area | lower of the two coil inductances at 1 GHz over the bounding-box area; the transformer paper's FST1 reaches 0.1146 (2.933 nH in 160 x 160 um) | at least 0.115 pH/um2 | stretch | 0.093759 | 0.093116 | 0.094099 | -0.021884 pH/um2 (-19.0 % of the limit) at thin | missed | `1.6c-OPEN-20261225T131633Z-1f76de3c` |
+| l_primary | primary inductance P1-P3 at 1 GHz, Im(1/Y11)/(2 pi f), secondary open | at least 2.5 nH | binding | 2.9872 | 2.9667 | 2.998 | 0.46667 nH (18.7 % of the limit) at thin | met | `1.6c-OPEN-20261225T150024Z-1f76de3c` |
+| l_secondary | secondary inductance P2-P4 at 1 GHz, primary open | at least 2.5 nH | binding | 2.9872 | 2.9667 | 2.998 | 0.46667 nH (18.7 % of the limit) at thin | met | `1.6c-OPEN-20261225T150024Z-1f76de3c` |
+| width | bounding box width of the drawn cell | at most 180 um | binding | 180 | 180 | 180 | 0 um (0.0 % of the limit) at the layout | met | `1.6c-OPEN-20261225T150024Z-1f76de3c` |
+| height | bounding box height of the drawn cell | at most 180 um | binding | 177 | 177 | 177 | 3 um (1.7 % of the limit) at the layout | met | `1.6c-OPEN-20261225T150024Z-1f76de3c` |
+| l_mismatch | 100 \|L_pri - L_sec\| / mean, at 1 GHz, each coil from its own drawn polygons | at most 1 % | binding | 4.8835e-07 | 0 | 1.6602e-07 | 1 % at nominal | met | `1.6c-OPEN-20261225T150024Z-1f76de3c` |
+| rdc_mismatch | 100 \|R_DC,pri - R_DC,sec\| / mean, vias included, each coil from its own drawn polygons | at most 1 % | binding | 0 | 0 | 0 | 1 % at nominal | met | `1.6c-OPEN-20261225T150024Z-1f76de3c` |
+| coupling | coupling coefficient at 1 GHz from Z-parameters | at least 0.7 | binding | 0.79325 | 0.83597 | 0.74506 | 0.045056 (6.4 % of the limit) at thick | met | `1.6c-OPEN-20261225T150024Z-1f76de3c` |
+| srf_primary | self-resonance of the primary, secondary open | at least 6 GHz | binding | 13.155 | 12.209 | 14.341 | 6.209 GHz (103.5 % of the limit) at thin | met | `1.6c-OPEN-20261225T150024Z-1f76de3c` |
+| srf_secondary | self-resonance of the secondary, primary open | at least 6 GHz | binding | 13.155 | 12.209 | 14.341 | 6.209 GHz (103.5 % of the limit) at thin | met | `1.6c-OPEN-20261225T150024Z-1f76de3c` |
+| q_primary | peak Im(1/Y11)/Re(1/Y11) of the primary below its SRF | at least 6 | stretch | 3.7399 | 2.9644 | 4.6813 | -3.0356 (-50.6 % of the limit) at thin | missed | `1.6c-OPEN-20261225T150024Z-1f76de3c` |
+| q_secondary | peak quality factor of the secondary below its SRF | at least 6 | stretch | 3.7399 | 2.9644 | 4.6813 | -3.0356 (-50.6 % of the limit) at thin | missed | `1.6c-OPEN-20261225T150024Z-1f76de3c` |
+| l_per_area | lower of the two coil inductances at 1 GHz over the bounding-box area; the transformer paper's FST1 reaches 0.1146 (2.933 nH in 160 x 160 um) | at least 0.115 pH/um2 | stretch | 0.093759 | 0.093116 | 0.094099 | -0.021884 pH/um2 (-19.0 % of the limit) at thin | missed | `1.6c-OPEN-20261225T150024Z-1f76de3c` |
 
 width is taken from the bounding box of fst and holds at every corner.
 height is taken from the bounding box of fst and holds at every corner.
@@ -76,7 +76,7 @@ L and Q of each coil (Im(1/Y11) / (2 pi f) and Im(1/Y11) / Re(1/Y11), the other 
 
 ## Run
 
-The run id `1.6c-OPEN-20261225T131633Z-1f76de3c` joins signoff's version (1.6c), the verdict (OPEN), the UTC time at which the run wrote its report.json (2026-12-25 13:16:33) and the first 8 hex digits of a SHA-256 over the run's input hashes (1f76de3c), one `path hash` line per input in path order. The datasheet read build/signoff/fst_q/report.json and spec/values.csv. The run read these inputs (first 16 hex digits of each SHA-256):
+The run id `1.6c-OPEN-20261225T150024Z-1f76de3c` joins signoff's version (1.6c), the verdict (OPEN), the UTC time at which the run wrote its report.json (2026-12-25 15:00:24) and the first 8 hex digits of a SHA-256 over the run's input hashes (1f76de3c), one `path hash` line per input in path order. The datasheet read build/signoff/fst_q/report.json and spec/values.csv. The run read these inputs (first 16 hex digits of each SHA-256):
 
 | input | SHA-256 |
 |---|---|

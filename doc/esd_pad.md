@@ -229,6 +229,103 @@ corners leave out, on the extraction and on the schematic (`studies/esd_pad_cros
 | ss, 125 C, 3.0 V, res and cap bcs | layout | 5.601 | 3.382 | 4.262 | 0.0013 | 0.0562 |
 | ss, 125 C, 3.0 V, res and cap bcs | schematic | 5.317 | 3.371 | 3.921 | 0.0012 | 0.0562 |
 
+### HBM
+
+`benches/esd_pad/hbm.sp` discharges the human-body network of the ANSI/ESDA/JEDEC joint standard for
+HBM testing into PAD: a 100 pF capacitor at 2 kV through 1.5 kohm and 7.5 uH. The standard's text was
+not at hand here. The current window into a short at 2 kV (1.20 to 1.48 A peak, 2 to 10 ns rise,
+130 to 170 ns decay) was taken from a secondary source, and the inductance was chosen to fall inside
+it. With 7.5 uH the pulse into a short peaks at 1.22 A, rises in 8.6 ns and decays in 150 ns, which
+also reproduces the 1.22 A of the review's run. The source is a 2 kV step, 0.1 ns
+long, into the uncharged capacitor, which is the same discharge as the charged capacitor switched
+onto PAD. The tester's stray capacitances are left out.
+
+The deck runs four stress modes in turn with `alterparam`. The grounded supply is tied to ground
+through 1 milliohm and the other is left open through 1 Gohm.
+
+| mode | event | grounded | open |
+|---|---|---|---|
+| pos_vss | +2 kV into PAD | VSS | VDD |
+| neg_vss | -2 kV into PAD | VSS | VDD |
+| pos_vdd | +2 kV into PAD | VDD | VSS |
+| neg_vdd | -2 kV into PAD | VDD | VSS |
+
+Each mode is a 3 us transient with a 0.5 ns step, and the four take about 4 s a corner on one
+thread. A 0.1 ns step moves the peaks by under 1 mV and the late rail at ss by 15 mV. The figures
+of each mode are:
+
+| figure | meaning |
+|---|---|
+| hbm_pad_MODE_v | peak PAD voltage against the grounded supply, in the sense of the event |
+| hbm_rail_MODE_v | peak magnitude of VDD less VSS, the clamp's drain-source voltage |
+| hbm_gate_fall_MODE_us | last time point with the clamp gate (v(xdut.gate), a label of the drawn pad) 1 V or more above VSS, 0 where it never got there |
+| hbm_rail_late_MODE_v | peak magnitude of the rail from that time on |
+| hbm_current_MODE_a | peak source current, in the sense of the event |
+
+The rail is read as a magnitude because in neg_vss and pos_vdd the diodes carry the event straight
+to the grounded supply, VDD dips only 0.06 to 0.22 V under VSS, and the signed peak would be the
+0 V of the start. A mode whose clamp gate is still at 1 V or more at the end of the run prints
+`clamp-still-on` in place of its figures, so its rows go unmeasured and fail rather than pass.
+
+The rail rows are binding at 5.3 V, the minimum drain breakdown of the sg13_hv_nmos (row
+BVDSSNHV045, SG13G2 Process Specification, section 2.4). The pad rows are stretch rows at 6 V, the
+specification's pad bound for the 1 A event. The layout's figures are those of `signoff run
+signoff/esd_pad.toml` on the extraction of 2026-12-25 13:33 UTC (SIGNOFF PASS), and the schematic's
+are from `signoff sim signoff/esd_pad.toml hbm --corner C --schematic` of 13:27 UTC:
+
+| row | kind | limit | layout tt | layout ss | layout ff | layout margin | schematic margin |
+|---|---|---|---|---|---|---|---|
+| hbm_rail_pos_vss (V) | binding | <= 5.3 | 3.447 | 3.839 | 3.049 | 1.461 at ss | 1.396 at ss |
+| hbm_rail_neg_vss (V) | binding | <= 5.3 | 0.215 | 0.192 | 0.216 | 5.084 at ff | 5.148 at ff |
+| hbm_rail_pos_vdd (V) | binding | <= 5.3 | 0.202 | 0.189 | 0.204 | 5.096 at ff | 5.229 at ff |
+| hbm_rail_neg_vdd (V) | binding | <= 5.3 | 3.440 | 3.913 | 3.013 | 1.387 at ss | 1.401 at ss |
+| hbm_pad_pos_vss (V) | stretch | <= 6 | 5.966 | 6.319 | 5.712 | missed by 0.319 at ss | 0.025 at ss |
+| hbm_pad_neg_vss (V) | stretch | <= 6 | 4.955 | 4.974 | 4.938 | 1.026 at ss | 1.371 at ff |
+| hbm_pad_pos_vdd (V) | stretch | <= 6 | 3.768 | 3.746 | 3.777 | 2.223 at ff | 2.410 at ff |
+| hbm_pad_neg_vdd (V) | stretch | <= 6 | 7.122 | 7.505 | 6.850 | missed by 1.505 at ss | missed by 1.043 at ss |
+
+Every rail row is met with at least 1.39 V to spare. The rail's peak comes about 0.4 ns into the
+event, before the inverters have lifted the clamp gate, and by the current's peak at 18 ns the rail
+has fallen to 2.5 V (schematic, ss). Two pad rows miss. In neg_vdd the event passes through the
+clamp and then the two VSS units, which share 1.22 A, so the pad carries the rail and a diode drop
+in series at every corner. In pos_vss the extraction at ss adds its wiring to a schematic figure
+that meets 6 V by only 25 mV. The 6 V bound was set for 1 A, and the HBM peak is 1.22 A.
+
+The clamp releases in pos_vss and neg_vdd only, where it carries the event:
+
+| mode | gate falls, layout tt / ss / ff (us) | rail after it, layout tt / ss / ff (V) |
+|---|---|---|
+| pos_vss | 0.390 / 0.449 / 0.323 | 1.003 / 1.620 / 1.003 |
+| neg_vdd | 0.388 / 0.448 / 0.322 | 1.003 / 1.591 / 1.003 |
+
+In both modes the gate follows the rail down through 1 V. At tt and ff the rail never rises past
+that 1 V again. At ss the clamp stays off while the tail of the source charges the open rail back
+up, to its late peak at about 1 us (1.73 V on the schematic).
+
+The review of the pad's circuit ran the same network into PAD on the schematic in pos_vss. Its
+figures beside this bench's:
+
+| figure | review tt / ss / ff | hbm.sp, schematic tt / ss / ff |
+|---|---|---|
+| peak current (A) | 1.22 | 1.217 / 1.217 / 1.217 |
+| pad (V) | 5.68 / 5.97 / 5.46 | 5.680 / 5.975 / 5.463 |
+| rail (V) | 3.39 / 3.86 / 3.07 | 3.380 / 3.904 / 3.036 |
+| gate falls (us) | 0.38 / 0.44 / 0.32 | 0.384 / 0.444 / 0.316 |
+
+The pad, the current and the gate agree to the review's rounding. The rail differs by up to 44 mV
+because its peak is set in the first nanosecond, by how fast the source current starts. The same
+network with the capacitor charged and switched in at once reads 3.428 and 3.872 V at tt and ss,
+and with a 1 ns step 2.99 and 3.38 V, while the pad and the gate move by under 1 mV and 1 ns.
+The review's run does not record the front of its source.
+
+A copy of the schematic with XRT1 to XRT7 bridged by a 1 milliohm resistor from VDD to timer_r7,
+7 of the 10 timer segments, reads the rail at 9.372 V (pos_vss) and 9.434 V (neg_vdd) at ss, against
+the review's 9.43 V, and 6.903 / 7.032 V at tt and 7.003 / 6.776 V at ff. The same bridge in a
+copy of the extraction reads 9.299 / 8.999 V at ss, and its tt and ff runs stop with ngspice's
+"timestep too small". On the schematic at ss the short timer first lets the gate fall at 0.26 us,
+while the source still drives about 0.23 A into the open rail, so the pos_vss and neg_vdd rail rows
+fail on the copy. It is a study of this bench, not a fault of CI.
+
 ## Benches
 
 The benches are plain ngspice decks in `benches/esd_pad/`. Each instantiates `esd_pad` and prints
@@ -403,6 +500,35 @@ The layout draws to this budget, which reads 5.844 V at ss with all three in pla
 A square of Metal1 is about 0.11 ohm, so each segment needs wide upper metal or several metals in
 parallel.
 
+### Changes that no row sees
+
+The review's random draw changed the schematic sixteen times and judged each copy by every esd_pad
+row at tt, ss and ff and by the own esd check. Nine changes were caught. Of the other seven, the HBM
+bench catches the timer with 7 of its 10 segments bridged. `python3 studies/esd_pad_draw.py` runs
+four more, each a patch in `tests/cases/draw/`, beside the clean pad with every bench of
+`signoff/esd_pad.toml` (`studies/esd_pad_draw.txt`, run of 2026-12-25 13:41 UTC). None of the four
+fails a row or the check, so each stands on `signoff/pending` as `missing:esd_pad:draw/NAME`, a
+row that the specification lacks (the locked pending list takes project rows only under its
+`missing:` and `stretch:` keys).
+
+| change | figure | clean | changed | corner |
+|---|---|---|---|---|
+| 3 of the 10 timer segments bridged | HBM rail after the gate falls, PAD positive, VSS grounded (V) | 1.728 | 2.782 | ss |
+| timer capacitor at half its width | the same (V) | 1.728 | 3.676 | ss |
+| clamp-gate pull-down removed | ramp current (mA) | 0.0028 | 0.0136 | tt |
+| first inverter's nmos at half its width | ramp current (mA) | 0.0034 | 2.26 | ff, 125 C, 3.0 V, wcs |
+| 7 of the 10 segments bridged (control) | HBM rail, PAD positive, VSS grounded (V) | 3.904 | 7.160 | ss |
+
+Both timer changes leave the HBM rail's peak where it was, because the peak falls in the first
+nanoseconds while the clamp is fully on. The rail rises again once the clamp gate falls below 1 V,
+and the rows bound only the peak, so no row holds the timer's margin over the discharge. Without the
+pull-down the skewed first inverter still holds the clamp off on the ramp, and the ramp current
+stays at least 29 times under the 1 mA of ramp_trigger. Halving the first inverter's nmos moves the
+ramp current by 12 % at the locked corners, but at ff, 125 C, 3.0 V with wcs passives, a crossing
+that the locked corners leave out, it reads 2.26 mA against 0.00137 mA with bcs passives. The
+control with 7 of 10 segments bridged reads 7.16 V here against the review's 9.43 V; the bridging
+of the two runs was not compared.
+
 ## The kit's analog pad
 
 The kit's sg13g2_IOPadAnalog, included from the kit's IO library at run time, was run on the same
@@ -411,26 +537,42 @@ clamps to the rails and a secondary rppd and diode stage, and it has no rail cla
 which the kit places in its IO supply pad. Each 1 A event was therefore also run with the kit's
 sg13g2_IOPadIOVdd on the same rails.
 
-The kit pad's runs are of 2026-12-25, 09:30 to 09:45 UTC, and esd_pad's figures are those of the
-signoff run above. Each esd run of the kit pad stopped at the study's limit of 900 s, and the
-figures it had printed by then are shown. "stalled" marks an event that had not finished.
+Every transient of the kit pad's runs stops after 10000 time points, five times the 2019 points
+that a 200 ns event takes when it finishes. A transient that stops short of its end time, on the
+count or because ngspice gives up on its time step, is listed with its count and the time it
+reached, and its figures are dropped. The table is therefore the same on any machine with the same
+ngspice and kit. The kit pad's runs are of 2026-12-25, 14:30 to 14:51 UTC, and esd_pad's figures
+are those of the schematic's signoff run above.
 
 | figure | esd_pad, tt | kit pad, tt | esd_pad, ss | kit pad, ss |
 |---|---|---|---|---|
-| v_pad_pos_v (V) | 5.056 | 79.1 alone, 17.8 with the supply pad | 5.316 | 9.63 alone, stalled with the supply pad |
-| v_rail_peak_v (V) | 2.918 | 78.9 alone, 6.86 with the supply pad | 3.370 | 9.57 alone |
-| v_pad_neg_v (V) | 3.970 | 20.5 alone, stalled with the supply pad | 3.921 | 20.4 alone |
-| i_ramp_peak_ma (mA) | 0.0028 | not reached | 0.0012 | not reached |
+| v_pad_pos_v (V) | 5.056 | 79.1 alone, unfinished with the supply pad | 5.316 | unfinished in both forms |
+| v_rail_peak_v (V) | 2.918 | 78.9 alone, unfinished with the supply pad | 3.370 | unfinished in both forms |
+| v_pad_neg_v (V) | 3.970 | 20.5 alone, unfinished with the supply pad | 3.921 | 20.4 alone, unfinished with the supply pad |
+| i_ramp_peak_ma (mA) | 0.0028 | unfinished | 0.0012 | unfinished |
 | i_leak_na at 85 C, 3.3 V (nA) | 0.0133 | 4.40 | 0.0133 | 4.35 |
 | i_vdd_ua (uA) | 0.00045 | 0.00008 | 0.0562 | 0.0037 |
 | c_pad_ff (fF) | 160.3 | 243.2 | 227.5 | 373.9 |
 
-Alone, the kit pad lets the open rail charge with the pad, because nothing clamps it, so its
-+1 A figures are the rail's. With the supply pad's clamp the rail holds at 6.86 V, over the
-5.3 V breakdown, and the pad reads 17.8 V through the antenna diodes' series resistance. Its
-negative event and its ramp did not finish in either form, so they stand unmeasured. The kit pad
-leaks at the nanoampere level, and it loads the RF line with 1.5 to 1.6 times the capacitance of
-esd_pad.
+| unfinished event | corner | form | points | reached | reason |
+|---|---|---|---|---|---|
+| +1 A | tt | with the supply pad | 1265 | 123.9 ns | time step too small at the supply pad's clamp |
+| -1 A | tt | with the supply pad | 10000 | 118.3 ns | count |
+| ramp | tt | both | 10000 | 0.778 us | count |
+| +1 A | ss | alone | 12 | 0.229 ns | time step too small at a kit pad diode |
+| +1 A | ss | with the supply pad | 10000 | 0.085 ns | count |
+| -1 A | ss | with the supply pad | 10000 | 119.6 ns | count |
+| ramp | ss | both | 10000 | 1.097 us | count |
+
+The transients that stop on the count have stalled. The ramps reach the same time after 300 and
+after 20000 points, and the -1 A event with the supply pad at tt reaches 118.3 ns after 20000
+points and 118.4 ns after 60000. The earlier table of this study, limited to 900 s of wall clock,
+showed 9.63 V at ss and 17.8 V with the supply pad at tt, which were values of transients that
+ngspice had given up on, not peaks. Alone, the kit pad lets the open rail charge with the pad,
+because nothing clamps it, so its +1 A figures at tt are the rail's. With the supply pad no event
+finishes at either corner, so the supply pad's clamp stands unmeasured. The kit pad leaks at the
+nanoampere level, and it loads the RF line with 1.5 to 1.6 times the capacitance of esd_pad. The
+kit pad was not run under HBM.
 
 ## Second opinions
 

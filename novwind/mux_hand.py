@@ -65,12 +65,8 @@ class Opinion:
 def thresholds_v(text=None):
     """Target threshold magnitude of each kind, from its section of the process specification."""
     text = process_spec.spec_text() if text is None else text
-    found, section = {}, None
-    for line in text.split("\n"):
-        heading = process_spec.HEADING.match(line.rstrip())
-        if heading:
-            section = heading.group(1)
-            continue
+    found = {}
+    for section, line in process_spec.headed_lines(text):
         for kind, (row, wanted) in THRESHOLD_ROWS.items():
             match = re.search(rf"(?<![\w/]){row}\s+V\s+(-?\d+[.,]\d+)\s+(-?\d+[.,]\d+)\s+(-?\d+[.,]\d+)\s", line)
             if match and section == wanted and kind not in found:

@@ -98,3 +98,15 @@ def read_spec_rows(pdk_root=None, names=()):
                 f"(min {row.minimum:g}, target {row.target:g}, max {row.maximum:g})"
             )
     return rows
+
+
+def headed_lines(text):
+    """Each line of the text that is not a section heading, with the number of the last heading
+    above it, or None before the first."""
+    section = None
+    for line in text.split("\n"):
+        heading = HEADING.match(line.rstrip())
+        if heading:
+            section = heading.group(1)
+            continue
+        yield section, line

@@ -231,7 +231,7 @@ def test_substrate_edge_term_of_a_strip_over_a_plane():
     height, width, length = 1.48, 3.0, 200.0
     per_area = stack.area_capacitance(0.0, height, stack.NOMINAL).value / 1000
     strip = db.Region(db.Box(0, 0, round(length * 1000), round(width * 1000)))
-    _, _, plate, fringe = fst._fringe_plate(strip, per_area, height)
+    _, _, plate, fringe = fst.fringe_plate(strip, per_area, height)
     # Hammerstad's closed form for a thin strip over a plane (Equations for microstrip circuit design)
     ratio = width / height
     expected = per_area * height * (ratio + 1.393 + 0.667 * math.log(ratio + 1.444)) * length

@@ -26,7 +26,7 @@ def serve_text(monkeypatch, text):
 
 
 def text_without(word):
-    return "\n".join(line for line in stack.spec_text().split("\n") if word not in line)
+    return "\n".join(line for line in process_spec.spec_text().split("\n") if word not in line)
 
 
 def fake_rows(triples, heading="2.13  Resistances"):
@@ -244,7 +244,7 @@ def test_missing_specification_is_refused(kit_copy):
 
 @pytest.mark.parametrize("content", [b"", b"%PDF-1.4\n garbled \x00\x01", b"not a pdf at all"])
 def test_unreadable_specification_is_refused(kit_copy, content):
-    spec = kit_copy / kit.KIT_NAME / stack.SPEC_FILE
+    spec = kit_copy / kit.KIT_NAME / process_spec.SPEC_FILE
     spec.parent.mkdir(parents=True)
     spec.write_bytes(content)
     with pytest.raises(kit.KitError, match="the SG13G2 Process Specification in the kit cannot be read") as error:

@@ -4,16 +4,16 @@
 """
 
 import argparse
-import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
 from novwind import kit, process_spec, sim
-from novwind.blocks.esd_pad import LayoutError, _grid, _Sheet, _unit_boxes, write_gds
+from novwind.blocks import design_file
+from novwind.blocks.design_file import DesignError
+from novwind.blocks.esd_pad import LayoutError, _overlap, _Sheet, _unit_boxes, write_gds
 from novwind.geometry import mos_array, pcell
 
 PORTS = "IN_A IN_B OUT SEL VDD VSS"
@@ -28,24 +28,10 @@ MODEL_CARDS = "sg13g2_moshv_parm.lib"
 TABLES = ("switch", "inverter")
 
 
-class DesignError(ValueError):
-    pass
-
-
-@lru_cache(maxsize=None)
-def _spec_text():
-    return process_spec.spec_text()
-
-
 def rated_length_um(kind, text=None):
     """The least gate length at which the process specification rates the gate for its 3.3 V."""
-    text = _spec_text() if text is None else text
-    section = None
-    for line in text.split("\n"):
-        heading = process_spec.HEADING.match(line.rstrip())
-        if heading:
-            section = heading.group(1)
-            continue
+    text = process_spec.spec_text() if text is None else text
+    for section, line in process_spec.headed_lines(text):
         match = re.search(r"VGS\s*≤\s*(\d+[.,]\d+)\s*V.*\bLG\s*≥\s*(\d+[.,]\d+)\s*[µμu]m", line)
         if match and section == RATING_SECTIONS[kind]:
             volts, length = (float(group.replace(",", ".")) for group in match.groups())
@@ -77,33 +63,8 @@ def finger_range_um(text=None):
     return low, high
 
 
-def _length(table, key, where, rule=None):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise DesignError(f"{where}.{key} must be a length in um above 0, not {value!r}")
-    nanometres = value * 1000
-    if abs(nanometres - kit.GRID_NM * round(nanometres / kit.GRID_NM)) > 1e-6:
-        raise DesignError(f"{where}.{key} = {value} um is off the {kit.GRID_NM} nm grid")
-    if rule and value < kit.rule_um(rule) - 1e-9:
-        raise DesignError(f"{where}.{key} = {value} um is under rule {rule} ({kit.rule_um(rule)} um)")
-    return value
-
-
-def _table(design, key):
-    value = design.get(key)
-    if not isinstance(value, dict):
-        raise DesignError(f"the design has no [{key}] table")
-    return value
-
-
 def read(path):
-    try:
-        with open(path, "rb") as handle:
-            design = tomllib.load(handle)
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such design file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DesignError(f"{path}: {error}") from None
+    design = design_file.load(path)
     check(design)
     return design
 
@@ -111,20 +72,20 @@ def read(path):
 def check(design):
     low, high = finger_range_um()
     for name in TABLES:
-        table = _table(design, name)
-        finger = _length(table, "finger_width_um", name, "Act.a")
+        table = design_file.table(design, name)
+        finger = design_file.length(table, "finger_width_um", name, "Act.a")
         if finger < low - 1e-9 or finger > high + 1e-9:
             raise DesignError(f"{name}.finger_width_um = {finger} um is outside the {low:g} to {high:g} um for which "
                               f"the kit states its sg13_hv models valid")
         if round(finger * 1000) % mos_array.FINGER_STEP_NM:
             raise DesignError(f"{name}.finger_width_um = {finger} um is off the PCell's {mos_array.FINGER_STEP_NM} nm step")
         for kind, model in KINDS.items():
-            length = _length(table, f"{kind}_length_um", name, mos_array.MODELS[model][1])
+            length = design_file.length(table, f"{kind}_length_um", name, mos_array.MODELS[model][1])
             rated = rated_length_um(kind)
             if length < rated - 1e-9:
                 raise DesignError(f"{name}.{kind}_length_um = {length} um is under the {rated:g} um at which section "
                                   f"{RATING_SECTIONS[kind]} of the {process_spec.SPEC_TITLE} rates the gate for 3.3 V")
-            width = _length(table, f"{kind}_width_um", name)
+            width = design_file.length(table, f"{kind}_width_um", name)
             fingers = width / finger
             if abs(fingers - round(fingers)) > 1e-6:
                 raise DesignError(f"{name}.{kind}_width_um: {width} um is not a whole number of {finger} um fingers")
@@ -306,8 +267,8 @@ def draw(design, name="cal_mux"):
     sheet.stack("Metal2", "Metal4", (gate[2] - WIRE_NM, line_y["SEL"], gate[2], line_y["SEL"] + WIRE_NM))
     sel_x.append(gate)
     # the small drain bars overlap little, so each takes its own stack and Metal3 spans both
-    n0, n1 = esd_overlap(nmos.drain, nmos.drain)
-    p0, p1 = esd_overlap(pmos.drain, pmos.drain)
+    n0, n1 = _overlap(nmos.drain, nmos.drain, WIRE_NM, 2 * WIRE_NM)
+    p0, p1 = _overlap(pmos.drain, pmos.drain, WIRE_NM, 2 * WIRE_NM)
     sheet.stack("Metal2", "Metal3", (n0, nmos.drain[1], n1, nmos.drain[3]))
     sheet.stack("Metal2", "Metal3", (p0, pmos.drain[1], p1, pmos.drain[3]))
     x0, x1 = min(n0, p0), max(n1, p1)
@@ -316,7 +277,7 @@ def draw(design, name="cal_mux"):
     selb_x.append((x0, 0, x1, 0))
     for unit, ring, toward in ((nmos, rings["outer"], "south"), (pmos, rings["pmos"], "north")):
         bar = unit.source
-        x0s, x1s = esd_overlap(bar, bar)
+        x0s, x1s = _overlap(bar, bar, WIRE_NM, 2 * WIRE_NM)
         if toward == "south":
             strip = (x0s, ring.outer[1], x1s, bar[1])
             band = (x0s, ring.outer[1], x1s, ring.outer[1] + RING_WIDTH_NM)
@@ -330,17 +291,6 @@ def draw(design, name="cal_mux"):
     line("SELB", min(box[0] for box in selb_x), max(box[2] for box in selb_x), "Metal4")
     sheet.label("SEL", "Metal4", ((gate[0] + gate[2]) // 2, line_y["SEL"] + WIRE_NM // 2))
     return sheet, rings, {"placed": placed, "lines": line_y}
-
-
-def esd_overlap(first, second, least=WIRE_NM, most=2 * WIRE_NM):
-    # the middle of the two bars' common span, at most `most` wide
-    x0, x1 = max(first[0], second[0]), min(first[2], second[2])
-    if x1 - x0 < least:
-        raise LayoutError(f"bars {first} and {second} share under {least} nm")
-    middle = _grid((x0 + x1) // 2)
-    half = min(most, x1 - x0) // 2
-    half -= half % kit.GRID_NM
-    return middle - half, middle + half
 
 
 def build(design, name="cal_mux"):

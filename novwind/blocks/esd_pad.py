@@ -2,13 +2,14 @@
 
 import datetime
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
 
 from novwind import kit
+from novwind.blocks import design_file
+from novwind.blocks.design_file import DesignError
 from novwind.geometry import diode_array, mos_array, pcell
 from novwind.geometry.guard_ring import guard_ring
 from novwind.geometry.via_stack import via_array, via_stack_shapes
@@ -19,26 +20,10 @@ BENCHES = ROOT / "benches" / "esd_pad"
 LIMITS = ROOT / "signoff" / "esd_pad.limits.toml"
 
 
-class DesignError(ValueError):
-    pass
-
-
 def _count(table, key, where):
     value = table.get(key)
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise DesignError(f"{where}.{key} must be a whole number of 1 or more, not {value!r}")
-    return value
-
-
-def _length(table, key, where, rule=None):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise DesignError(f"{where}.{key} must be a length in um above 0, not {value!r}")
-    nanometres = value * 1000
-    if abs(nanometres - kit.GRID_NM * round(nanometres / kit.GRID_NM)) > 1e-6:
-        raise DesignError(f"{where}.{key} = {value} um is off the {kit.GRID_NM} nm grid")
-    if rule and value < kit.rule_um(rule) - 1e-9:
-        raise DesignError(f"{where}.{key} = {value} um is under rule {rule} ({kit.rule_um(rule)} um)")
     return value
 
 
@@ -49,40 +34,27 @@ def _fingers(width_um, finger_um, where):
     return round(fingers)
 
 
-def _table(design, key):
-    value = design.get(key)
-    if not isinstance(value, dict):
-        raise DesignError(f"the design has no [{key}] table")
-    return value
-
-
 def read(path):
-    try:
-        with open(path, "rb") as handle:
-            design = tomllib.load(handle)
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such design file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DesignError(f"{path}: {error}") from None
+    design = design_file.load(path)
     check(design)
     return design
 
 
 def check(design):
-    diodes, clamp, timer, pulldown = (_table(design, key) for key in ("diodes", "clamp", "timer", "pulldown"))
+    diodes, clamp, timer, pulldown = (design_file.table(design, key) for key in ("diodes", "clamp", "timer", "pulldown"))
     _count(diodes, "vdd_units", "diodes")
     _count(diodes, "vss_units", "diodes")
 
     _count(clamp, "units", "clamp")
     _count(clamp, "fingers", "clamp")
-    _length(clamp, "finger_width_um", "clamp", "Act.a")
-    _length(clamp, "length_um", "clamp", "Gat.a3")
+    design_file.length(clamp, "finger_width_um", "clamp", "Act.a")
+    design_file.length(clamp, "length_um", "clamp", "Gat.a3")
 
     _count(timer, "resistor_segments", "timer")
-    _length(timer, "resistor_width_um", "timer", "Rppd.a")
-    _length(timer, "resistor_length_um", "timer", "Rppd.e")
-    _length(timer, "cap_width_um", "timer", "Mim.a")
-    _length(timer, "cap_length_um", "timer", "Mim.a")
+    design_file.length(timer, "resistor_width_um", "timer", "Rppd.a")
+    design_file.length(timer, "resistor_length_um", "timer", "Rppd.e")
+    design_file.length(timer, "cap_width_um", "timer", "Mim.a")
+    design_file.length(timer, "cap_length_um", "timer", "Mim.a")
     if timer["cap_width_um"] * timer["cap_length_um"] > kit.rule_um("Mim.g"):
         raise DesignError(f"timer: a {timer['cap_width_um']} x {timer['cap_length_um']} um cap_cmim is over rule Mim.g "
                           f"({kit.rule_um('Mim.g')} um2)")
@@ -94,14 +66,14 @@ def check(design):
         where = f"chain stage {index}"
         if not isinstance(stage, dict):
             raise DesignError(f"{where} must be a [[chain]] table, not {stage!r}")
-        finger = _length(stage, "finger_width_um", where, "Act.a")
-        _length(stage, "nmos_length_um", where, "Gat.a3")
-        _length(stage, "pmos_length_um", where, "Gat.a4")
+        finger = design_file.length(stage, "finger_width_um", where, "Act.a")
+        design_file.length(stage, "nmos_length_um", where, "Gat.a3")
+        design_file.length(stage, "pmos_length_um", where, "Gat.a4")
         for key in ("nmos_width_um", "pmos_width_um"):
-            _fingers(_length(stage, key, where), finger, f"{where}.{key}")
+            _fingers(design_file.length(stage, key, where), finger, f"{where}.{key}")
 
-    _length(pulldown, "width_um", "pulldown", "Rppd.a")
-    _length(pulldown, "length_um", "pulldown", "Rppd.e")
+    design_file.length(pulldown, "width_um", "pulldown", "Rppd.a")
+    design_file.length(pulldown, "length_um", "pulldown", "Rppd.e")
 
 
 def _um(value):

@@ -42,11 +42,7 @@ def pad_limit_v(limits=LIMITS):
 def drain_breakdown_v(text=None):
     """Minimum drain breakdown of the sg13_hv_nmos, from its section of the process specification."""
     text = process_spec.spec_text() if text is None else text
-    section = None
-    for line in text.split("\n"):
-        heading = process_spec.HEADING.match(line.rstrip())
-        if heading:
-            section = heading.group(1)
+    for section, line in process_spec.headed_lines(text):
         match = re.search(rf"\b{BREAKDOWN_ROW}\s+V\s+(\d+[.,]\d+)\s", line)
         if match and section == BREAKDOWN_SECTION:
             value = float(match.group(1).replace(",", "."))

@@ -1,14 +1,15 @@
 """Wiring capacitance of a drawn cell, net by net, from its GDS and the kit's stack.
 
-Each net's wires (GatPoly outside devices, Metal1 to TopMetal2) are found by connectivity through
-Cont and the vias. A wire's part with no conductor below it couples to the substrate, and a part
-over another net's wire couples to that wire, unless a third conductor lies between them. Each
-coupling is the plate of the dielectric between the two heights plus an edge term after Palmer's
-fringe correction for strips, the same form that the transformer's model uses. Two nets' wires on
-one layer that face each other within LATERAL_NM couple by Sakurai and Tamaru's closed form for
-two lines over a plane (IEEE Transactions on Electron Devices, 1983, "Simple formulas for two- and
-three-dimensional capacitances"), with the wire as wide as it is thick. Nets are named by the text labels of the top cell;
-a net that no label names is reported apart, with its capacitance.
+Each net's wires (Activ, GatPoly and Metal1 to TopMetal2) are found by connectivity through Cont and
+the vias. A wire's part with no conductor below it couples to the substrate, or to the well's net
+over NWell, as a wire over a plane: the plate plus Palmer's edge term for the wire and its image.
+A part over another net's wire couples to that wire, unless a third conductor lies between them, by
+the plate and Palmer's edge term of the pair, the form that the transformer's model uses. Two nets'
+wires that face each other on one layer, or on it and the next one down, within LATERAL_NM and with
+no third net's wire between, couple by Sakurai and Tamaru's closed form for two lines over a plane
+(IEEE Transactions on Electron Devices, 1983, "Simple formulas for two- and three-dimensional
+capacitances"), with the wire as wide as it is thick. Nets are named by the text labels of the top
+cell; a net that no label names is reported apart, with its capacitance.
 """
 
 import math
@@ -19,13 +20,14 @@ import klayout.db as db
 from novwind import kit
 from novwind.layout import reader
 from novwind.model import stack
+from novwind.model.fst import fringe_plate
 
 CONDUCTORS = ("Activ", "GatPoly") + kit.METALS
 # diffusion's own capacitance to the substrate is the junction of a device, and its edge beside a
 # gate the device's overlap, which the models hold: it is only a plate under other wires
 LOWER_PLATES_ONLY = ("Activ",)
 SUBSTRATE = "substrate"
-# gaps narrower than this fraction of the height are bridged by the field, slivers under it dropped
+# slivers narrower than this are dropped from every coupling area
 SLIVER_NM = 5
 # facing wires of two nets further apart than this are taken as shielded by the field between them
 LATERAL_NM = 2000
@@ -53,7 +55,6 @@ class Coupling:
 class Capacitance:
     couplings: list = field(default_factory=list)
     unnamed: dict = field(default_factory=dict)
-    names: dict = field(default_factory=dict)
 
     def between(self):
         """Total fF per unordered pair of net names; the substrate is named SUBSTRATE."""
@@ -70,37 +71,11 @@ class Capacitance:
         return sum(coupling.total_ff for coupling in self.couplings)
 
 
-def fringe_plate(region, per_area_ff_um2, gap_um):
-    """Area (um2), perimeter (um), plate and fringe capacitance (fF) of a region over a plane."""
-    plate = fringe = area_total = perimeter_total = 0.0
-    for polygon in region.each_merged():
-        area = polygon.area() / 1e6
-        perimeter = polygon.perimeter() / 1e3
-        if area <= 0 or perimeter <= 0:
-            continue
-        width = 2 * area / perimeter
-        plate += per_area_ff_um2 * area
-        fringe += per_area_ff_um2 * perimeter * gap_um / (2 * math.pi) * (1 + math.log(1 + 2 * math.pi * width / gap_um))
-        area_total += area
-        perimeter_total += perimeter
-    return area_total, perimeter_total, plate, fringe
-
-
 def fringe_over_plane(region, per_area_ff_um2, height_um):
     """As fringe_plate, for wires a height over a plane: the plane's image makes a plate pair twice the
-    height apart, so the edge term is Palmer's for that pair, doubled."""
-    plate = fringe = area_total = perimeter_total = 0.0
-    for polygon in region.each_merged():
-        area = polygon.area() / 1e6
-        perimeter = polygon.perimeter() / 1e3
-        if area <= 0 or perimeter <= 0:
-            continue
-        width = 2 * area / perimeter
-        plate += per_area_ff_um2 * area
-        fringe += per_area_ff_um2 * perimeter * height_um / math.pi * (1 + math.log(1 + math.pi * width / height_um))
-        area_total += area
-        perimeter_total += perimeter
-    return area_total, perimeter_total, plate, fringe
+    height apart, and the wire sees twice that pair's capacitance."""
+    area, perimeter, plate, fringe = fringe_plate(region, per_area_ff_um2 / 2, 2 * height_um)
+    return area, perimeter, 2 * plate, 2 * fringe
 
 
 def lateral_ff_per_um(permittivity, thickness, width, height, space):
@@ -224,7 +199,7 @@ def extract(path, corner=stack.THIN, well=None):
             every[layer] += region
     every = {layer: region.merged() for layer, region in every.items()}
 
-    result = Capacitance(names={name: name for name in named})
+    result = Capacitance()
     for net, own in regions.items():
         for layer, region in own.items():
             index = order.index(layer)

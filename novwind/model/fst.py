@@ -226,7 +226,7 @@ def _clean(region):
     return region.sized(-SLIVER_NM).sized(SLIVER_NM) & region
 
 
-def _fringe_plate(region, per_area, gap):
+def fringe_plate(region, per_area, gap):
     # plate area plus an edge term after Palmer's fringe correction for strips; ln(1 + 2 pi w / d)
     # stands for his ln(2 pi w / d), which turns negative on overlaps narrower than d / (2 pi)
     plate = fringe = 0.0
@@ -306,7 +306,7 @@ def coil_capacitors(drawing, metals, corner):
                         pieces.append((piece.area() / 1e6, node_weights(fraction), node_weights(there)))
                     if not pieces:
                         continue
-                    area, perimeter, plate, fringe = _fringe_plate(overlap, per_area, gap)
+                    area, perimeter, plate, fringe = fringe_plate(overlap, per_area, gap)
                     nodes = _spread(pieces)
                     if a == b:
                         nodes = {key: value for key, value in nodes.items() if key[0] != key[1]}
@@ -336,7 +336,7 @@ def substrate_capacitors(drawing, metals, corner):
             close = round(500 * height)
             footprint = exposed.sized(close).sized(-close).merged()
             per_area = stack.area_capacitance(0.0, height, corner).value / 1000
-            area, perimeter, plate, fringe = _fringe_plate(footprint, per_area, height)
+            area, perimeter, plate, fringe = fringe_plate(footprint, per_area, height)
             pieces = []
             for run, fraction in zip(coil.runs, fractions):
                 if run.metal != metal:

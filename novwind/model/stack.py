@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from novwind import kit, process_spec
 from novwind.process_spec import NUMBER as _NUMBER
-from novwind.process_spec import SPEC_FILE, SPEC_TITLE, HEADING, SpecParseError, SpecRow, spec_text  # noqa: F401
+from novwind.process_spec import SPEC_TITLE, SpecParseError, spec_text
 
 ITF_FILE = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 ITF_TITLE = "SG13G2 typical interconnect technology file"
@@ -115,10 +115,6 @@ def _check_corner(corner):
         raise ValueError(f"corner must be -1, 0 or +1, not {corner!r}")
 
 
-def _kit_file(relative, title, pdk_root):
-    return process_spec.kit_file(relative, title, pdk_root)
-
-
 # itf
 
 _ITF_LINE = re.compile(r"^\s*(DIELECTRIC|CONDUCTOR)\s+(\S+)\s*\{([^}]*)\}")
@@ -163,7 +159,7 @@ def _read_itf(path):
 
 def read_itf(pdk_root=None):
     """Layers of the typical ITF, top down, as listed in the kit."""
-    return _read_itf(str(_kit_file(ITF_FILE, ITF_TITLE, pdk_root)))
+    return _read_itf(str(process_spec.kit_file(ITF_FILE, ITF_TITLE, pdk_root)))
 
 
 def _nominal_positions(layers):

@@ -514,30 +514,41 @@ def _corners(config, limits):
     return [known[corner["name"]] for corner in limits["corner"]]
 
 
-def pad_plots(name, cell, config, limits, rows, run, work):
+def _three_corners(name, config, limits, rows, work, deck, netlist, output, figure, plotted):
+    """The plot deck at tt, ss and ff, each run's printed figure and plotted peak held to the run's row."""
     from novwind import sim
 
+    stem, wave, width = output
+    row, printed_name, words = figure
+    plotted_words, peak = plotted
+    results = []
+    for corner in _corners(config, limits):
+        if corner.name not in ("tt", "ss", "ff"):
+            continue
+        folder = work / corner.name
+        printed = sim.run(deck, corner, [netlist], folder, stem)
+        data = _columns(folder / wave, width)
+        if printed_name not in printed:
+            raise DatasheetError(f"the plotted {stem} deck printed no {printed_name}")
+        run_value = _run_value(rows, row, corner.name)
+        _close(row, corner.name, printed[printed_name], run_value, words)
+        _close(row, corner.name, peak(data), run_value, plotted_words)
+        results.append((corner.name, data))
+    if len(results) != 3:
+        raise DatasheetError(f"{name} has no tt, ss and ff corners to plot")
+    return results
+
+
+def pad_plots(name, cell, config, limits, rows, run, work):
     bench = ROOT / "benches" / "esd_pad" / "esd.sp"
     netlist = ROOT / cell["extracted"]
     for path in (bench, netlist):
         _same_file(run, path)
     # the bench's first event is the +1 A one; the rest is cut off at its first alterparam
     deck = _until(bench.read_text(), "alterparam", ["wrdata waveform.txt v(PAD) v(VDD)"], _shown(bench))
-    traces = []
-    for corner in _corners(config, limits):
-        if corner.name not in ("tt", "ss", "ff"):
-            continue
-        folder = work / corner.name
-        printed = sim.run(deck, corner, [netlist], folder, "esd_wave")
-        data = _columns(folder / "waveform.txt", 4)
-        if "v_pad_pos_v" not in printed:
-            raise DatasheetError("the plotted esd deck printed no v_pad_pos_v")
-        run_value = _run_value(rows, "v_pad_pos", corner.name)
-        _close("v_pad_pos", corner.name, printed["v_pad_pos_v"], run_value, "peak pad voltage")
-        _close("v_pad_pos", corner.name, float(data[:, 1].max()), run_value, "highest plotted pad voltage")
-        traces.append((corner.name, data))
-    if len(traces) != 3:
-        raise DatasheetError(f"{name} has no tt, ss and ff corners to plot")
+    traces = _three_corners(name, config, limits, rows, work, deck, netlist, ("esd_wave", "waveform.txt", 4),
+                            ("v_pad_pos", "v_pad_pos_v", "peak pad voltage"),
+                            ("highest plotted pad voltage", lambda data: float(data[:, 1].max())))
 
     pyplot = _pyplot()
     figure, axes = pyplot.subplots(figsize=FIGURE_SIZE)
@@ -554,8 +565,6 @@ def pad_plots(name, cell, config, limits, rows, run, work):
 
 
 def mux_plots(name, cell, config, limits, rows, run, work, signoff):
-    from novwind import sim
-
     bench = ROOT / "benches" / "cal_mux" / "ron.sp"
     netlist = Path(signoff) / config["name"] / "netlists" / f"{cell['name']}.spice"
     _same_file(run, bench)
@@ -563,22 +572,9 @@ def mux_plots(name, cell, config, limits, rows, run, work, signoff):
     if not netlist.is_file():
         raise DatasheetError(f"no extraction at {_shown(netlist)}; the run's pex netlist is plotted")
     deck = _until(bench.read_text(), ".endc", ["wrdata ron_sweep.txt vin r_a r_b"], _shown(bench))
-    sweeps = []
-    for corner in _corners(config, limits):
-        if corner.name not in ("tt", "ss", "ff"):
-            continue
-        folder = work / corner.name
-        printed = sim.run(deck, corner, [netlist], folder, "ron_sweep")
-        data = _columns(folder / "ron_sweep.txt", 6)
-        if "r_on_max_ohm" not in printed:
-            raise DatasheetError("the plotted ron deck printed no r_on_max_ohm")
-        run_value = _run_value(rows, "r_on", corner.name)
-        _close("r_on", corner.name, printed["r_on_max_ohm"], run_value, "worst on-resistance")
-        _close("r_on", corner.name, float(max(data[:, 3].max(), data[:, 5].max())), run_value,
-               "highest plotted on-resistance")
-        sweeps.append((corner.name, data))
-    if len(sweeps) != 3:
-        raise DatasheetError(f"{name} has no tt, ss and ff corners to plot")
+    sweeps = _three_corners(name, config, limits, rows, work, deck, netlist, ("ron_sweep", "ron_sweep.txt", 6),
+                            ("r_on", "r_on_max_ohm", "worst on-resistance"),
+                            ("highest plotted on-resistance", lambda data: float(max(data[:, 3].max(), data[:, 5].max()))))
 
     pyplot = _pyplot()
     figure, axes = pyplot.subplots(figsize=FIGURE_SIZE)

@@ -50,7 +50,7 @@ def view(cell, root="."):
         gds = Path(root) / TRANSFORMERS[cell]
         if not gds.is_file():
             raise ViewError(f"no {TRANSFORMERS[cell]}; run make first")
-        return transformer(cell, TRANSFORMERS[cell] if root == "." else gds)
+        return transformer(cell, gds)
     if cell in BLOCKS:
         module, design = BLOCKS[cell]
         return block(cell, module, design)

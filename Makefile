@@ -1,4 +1,5 @@
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 SOURCES := $(shell find novwind -name '*.py') pyproject.toml
 DESIGNS = fst fst_q
 LAYOUTS = $(DESIGNS:%=build/gds/%.gds) build/gds/fst_crossing_2.gds build/gds/fst_crossing_4.gds build/gds/esd_pad.gds \
@@ -13,6 +14,10 @@ BLOCKS = esd_pad cal_mux
 
 .PHONY: all deps test pytest checks esd-checks mux-checks lvs-kit signoff model search search-q netlists esd-studies \
 	mux-studies views datasheets clean
+
+# make deletes a failed target only if the recipe changed it, so every layout, extraction and view
+# rule removes its target first, and a recipe that fails before writing leaves no old file behind
+.DELETE_ON_ERROR:
 
 all: $(LAYOUTS) $(EXTRACTIONS) $(VIEWS)
 
@@ -30,51 +35,66 @@ build/deps.stamp: pyproject.toml setup.py
 	touch $@
 
 build/gds/fst.gds: designs/fst.toml $(SOURCES) build/deps.stamp
+	rm -f $@
 	$(PYTHON) -m novwind.blocks.fst designs/fst.toml $@
 
 build/gds/fst_q.gds: designs/fst_q.toml $(SOURCES) build/deps.stamp
+	rm -f $@
 	$(PYTHON) -m novwind.blocks.fst designs/fst_q.toml $@
 
 build/gds/fst_crossing_%.gds: designs/fst.toml $(SOURCES) build/deps.stamp
+	rm -f $@
 	$(PYTHON) -m novwind.blocks.fst designs/fst.toml $@ --crossing $*
 
-# the kit's PCells are placed by klayout, which must be on the path
+# the kit's PCells are placed by klayout, which must be on the path; the extraction of an older
+# drawing goes with it, so that a failed drawing leaves nothing to simulate
 build/gds/esd_pad.gds: designs/esd_pad.toml $(SOURCES) build/deps.stamp
+	rm -f $@ build/extract/esd_pad.spice
 	$(PYTHON) -m novwind.blocks.esd_pad designs/esd_pad.toml $@
 
 build/gds/cal_mux.gds: designs/cal_mux.toml $(SOURCES) build/deps.stamp
+	rm -f $@
 	$(PYTHON) -m novwind.blocks.cal_mux designs/cal_mux.toml $@
 
 # the pad's devices, its 1 A path's wires and its wiring capacitance
-build/extract/esd_pad.spice: build/gds/esd_pad.gds designs/esd_pad.toml $(SOURCES) build/deps.stamp
-	$(PYTHON) -m novwind.extract.esd_pad designs/esd_pad.toml build/gds/esd_pad.gds $@
+build/extract/esd_pad.spice: build/gds/esd_pad.gds $(SOURCES) build/deps.stamp
+	rm -f $@
+	$(PYTHON) -m novwind.extract.esd_pad build/gds/esd_pad.gds $@
 
 # views of every cell, built here and compared with the committed ones in views/ by signoff
 build/views/fst.spice build/views/fst_q.spice: build/views/%.spice: build/gds/%.gds $(SOURCES) build/deps.stamp
+	rm -f $@
 	$(PYTHON) -m novwind.views.spice $* $@
 
 build/views/esd_pad.spice build/views/cal_mux.spice: build/views/%.spice: designs/%.toml $(SOURCES) build/deps.stamp
+	rm -f $@
 	$(PYTHON) -m novwind.views.spice $* $@
 
 # abstracts from the layouts, each port on its own net's metal
 build/views/fst.lef build/views/fst_q.lef: build/views/%.lef: build/gds/%.gds $(SOURCES) build/deps.stamp
+	rm -f $@
 	$(PYTHON) -m novwind.views.lef $< $@ --ports "P1 P2 P3 P4"
 
 build/views/esd_pad.lef: build/gds/esd_pad.gds $(SOURCES) build/deps.stamp
+	rm -f $@
 	$(PYTHON) -m novwind.views.lef $< $@ --ports "PAD VDD VSS"
 
 build/views/cal_mux.lef: build/gds/cal_mux.gds $(SOURCES) build/deps.stamp
+	rm -f $@
 	$(PYTHON) -m novwind.views.lef $< $@ --ports "IN_A IN_B OUT SEL VDD VSS"
 
 # symbols: signals left to right, supplies top and bottom; the transformers take a corner
 build/views/fst.sym build/views/fst_q.sym: build/views/%.sym: $(SOURCES) build/deps.stamp
+	rm -f $@
 	$(PYTHON) -m novwind.views.symbol $* $@ --ports "P1 P2 P3 P4 SUB" --right "P2 P4" --corner nominal \
 	    --lvs-ports "P1 P2 P3 P4"
 
 build/views/esd_pad.sym: $(SOURCES) build/deps.stamp
+	rm -f $@
 	$(PYTHON) -m novwind.views.symbol esd_pad $@ --ports "PAD VDD VSS"
 
 build/views/cal_mux.sym: $(SOURCES) build/deps.stamp
+	rm -f $@
 	$(PYTHON) -m novwind.views.symbol cal_mux $@ --ports "IN_A IN_B OUT SEL VDD VSS" --in SEL --right OUT
 
 # the committed views, rebuilt
@@ -88,8 +108,9 @@ datasheets: all
 	    signoff run signoff/$$cell.toml || exit 1; \
 	    $(PYTHON) -m novwind.views.datasheet $$cell || exit 1; done
 
+# the parts of the test run side by side, each one's output kept together
 test: all
-	$(MAKE) --no-print-directory -k pytest checks esd-checks mux-checks lvs-kit signoff
+	$(MAKE) --no-print-directory -k -j$(JOBS) --output-sync=target pytest checks esd-checks mux-checks lvs-kit signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q
@@ -152,8 +173,10 @@ mux-studies: build/gds/cal_mux.gds
 	signoff run signoff/cal_mux.toml --only pex
 	$(PYTHON) studies/cal_mux_crossings.py build/signoff/cal_mux/netlists/cal_mux.spice
 
-signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+signoff: $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%: all
+	signoff run signoff/$*.toml
 
 clean:
 	rm -rf build

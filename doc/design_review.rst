@@ -1,18 +1,19 @@
 Design review
 =============
 
-The plan of novwind was reviewed once before any design work, for ordinary operation, for
-limits and errors, and for budgets. A second review of the plan followed later, a third
-worked the drawn transformer through the changed plan, and a fourth built the ESD pad's timer,
-chain and clamp at schematic level. A fifth reviewed the pad's circuit once more, with a seeded
-random draw of changes. This table keeps every finding of all five, with the case that fails, how serious it is, what was done about
-it and the test or run that now covers it. Where the part a finding concerns is not drawn or
-written yet, the row says so and the part stands on ``signoff/pending``.
+The plan of novwind was reviewed once before any design work, for ordinary operation, for limits
+and errors, and for budgets. A second review of the plan followed later, a third worked the drawn
+transformer through the changed plan, and a fourth built the ESD pad's timer, chain and clamp at
+schematic level. A fifth reviewed the pad's circuit once more, with a seeded random draw of
+changes, and a sixth drew changes into the built layouts. This table keeps every finding of all
+six, with the case that fails, how serious it is, what was done about it and the test or run that
+now covers it. Where the part a finding concerns is not drawn or written yet, the row says so and
+the part stands on ``signoff/pending``.
 
 fst (the transformer), its geometry checks, its subcircuit model per stack corner, the
 two-port extraction, the rf bench and the least-area search are built. esd_pad is designed,
 drawn and signed off on the project's own extraction of the drawing. cal_mux is drawn and signed
-off on Magic's extraction. The views are not built.
+off on Magic's extraction. Every cell ships its views. htr and the tile are not built.
 
 First review
 ------------
@@ -382,3 +383,61 @@ Fifth review
        and the extraction read it from there. The transformer's outputs did not change.
      - ``tests/test_layering.py``, the byte-identity tests of the transformer.
 
+
+Review of the pad's extraction
+------------------------------
+
+A seeded random draw of sixteen layout changes to the built GDS (a score, outside CI) judged the
+pad's extraction and the mux's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - The pad's extraction refused any GDS that was not the generator's output, built its
+       resistor network from the design file and copied its devices from the schematic, so only
+       the wiring capacitance read the drawing. A GDS with 21 contacts and 7 Via1 gone from three
+       strips of one clamp unit passed every check.
+     - high
+     - The extraction reads the GDS alone. The devices are those of the kit's KLayout LVS deck,
+       finger by finger, and the PAD, VDD and VSS wiring is KLayout's resistance extractor over
+       the drawn metals, vias and contacts, down to every contact. The guard is gone. The drawn
+       1 A path now reads 0.573 ohm at wcs and 125 C against the hand sum's 0.3635, which leaves
+       out the PCells' metal, the contacts and Via1.
+     - ``tests/test_esd_extract.py`` (the strap, the cuts under the anodes and the path against
+       hand sums), ``studies/esd_pad_network.txt``, ``signoff run signoff/esd_pad.toml``.
+   * - E2
+     - Where ``make build/extract/esd_pad.spice`` failed, the previous netlist stayed and
+       signoff simulated it.
+     - medium
+     - Every rule that writes a file removes it first, the pad's drawing rule removes the
+       extraction too, and ``.DELETE_ON_ERROR`` is set.
+     - ``tests/test_make.py``.
+   * - E3
+     - The contact drop of E1 moves no row on the new extraction either: the strip's own
+       resistance from VDD rises by a quarter, the clamp unit's by 0.03 %.
+     - medium
+     - No row bounds a finger's contacts. The change is a case and stands on
+       ``signoff/pending`` with its figures.
+     - ``tests/cases/draw/layout_cases.toml``, ``tests/test_draw_cases.py``,
+       ``tests/test_esd_extract.py``, ``missing:esd_pad:draw/contact_drop``.
+   * - E4
+     - cal_mux with the Metal3 landing of gate A's via stack deleted passes signoff's lvs, which
+       runs on Magic's extraction.
+     - medium
+     - The kit's DRC and LVS fail it, and so does signoff's drc. The case is kept, and the
+       doc's table of what each check sees records signoff's lvs passing it.
+     - ``tests/test_draw_cases.py``, the layout-changes section of ``doc/esd_pad.md``.
+   * - E5
+     - cal_mux's ron bench gave no value on a copy with OUT's Metal3 cut (a division error),
+       and signoff only noted the missing stretch figure.
+     - medium
+     - Both mux benches stop with an error when a figure is missing or not finite. signoff
+       still only notes a void run of a stretch row, and both ron rows are stretch rows.
+     - ``tests/test_cal_mux.py`` (open and shorted stand-ins).

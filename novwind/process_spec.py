@@ -85,9 +85,14 @@ def _parse_rows(text, names):
     return rows
 
 
+@functools.lru_cache(maxsize=None)
+def _cached_rows(text, names):
+    return _parse_rows(text, names)
+
+
 def read_spec_rows(pdk_root=None, names=()):
     """Min, target and max of the named rows of the process specification."""
-    rows = _parse_rows(spec_text(pdk_root), names)
+    rows = dict(_cached_rows(spec_text(pdk_root), tuple(names)))
     missing = [name for name in names if name not in rows]
     if missing:
         raise SpecParseError(f"rows not found in the {SPEC_TITLE}: {', '.join(missing)}")

@@ -14,6 +14,7 @@ from novwind.blocks import cal_mux
 DESIGN = ROOT / "designs" / "cal_mux.toml"
 NETLIST = ROOT / "cells" / "cal_mux.spice"
 CDL = ROOT / "cells" / "cal_mux.cdl"
+CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -261,6 +262,17 @@ def bench(name, text, corner, folder):
 def test_bench_without_the_cell_fails(tmp_path, tt):
     with pytest.raises(sim.SimulationError, match="ngspice failed on ron"):
         bench("ron", "* no cell here\n", tt, tmp_path)
+
+
+@pytest.mark.parametrize("name,case,message,unprinted", [
+    ("ron", "cal_mux_open_out", "r_a is missing or not finite", "r_on_max_ohm"),
+    ("ac", "cal_mux_open_out", "no finite loss from in_a with SEL at 0", "il_db"),
+    ("ac", "cal_mux_short_in_a", "no finite capacitance at in_a with SEL at 0", "c_on_in_a_ff"),
+], ids=["ron with OUT open", "ac with OUT open", "ac with IN_A shorted"])
+def test_bench_stops_on_a_missing_or_infinite_figure(tmp_path, tt, name, case, message, unprinted):
+    with pytest.raises(sim.SimulationError, match=re.escape(f"ngspice failed on {name}: Error: {message} at tt")):
+        bench(name, (CASES / f"{case}.spice").read_text(), tt, tmp_path)
+    assert unprinted not in (tmp_path / f"{name}.log").read_text()
 
 
 def narrowed(text, gate):

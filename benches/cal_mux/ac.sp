@@ -17,6 +17,9 @@ Rout PORT_OUT OUT 50
 .control
 let omega = 2 * pi * 1e9
 
+* a missing, infinite or nan loss or capacitance stops the run with an error as soon as it is measured
+* only a finite value passes the test, since nan compares false and a missing vector makes the condition false
+
 * SEL low, then high: each input driven in turn into OUT, S21 in dB below 0
 foreach sel 0 1
   alterparam selhigh=$sel
@@ -25,7 +28,12 @@ foreach sel 0 1
     alter vp{$pin} ac = 1
     ac lin 1 1e9 1e9
     let loss = -20 * log10(abs(2 * v(out)))
-    set loss_{$pin}_$sel = $&loss
+    if abs(loss) lt 1e300
+      set loss_{$pin}_$sel = $&loss
+    else
+      echo Error: no finite loss from $pin with SEL at $sel
+      quit 1
+    end
     destroy
     alter vp{$pin} ac = 0
   end
@@ -56,7 +64,12 @@ foreach sel 0 1
     ac lin 1 1e9 1e9
     let current = (v(port_{$pin}) - v({$pin})) / 50
     let cap = 1e15 * imag(current / v({$pin})) / omega
-    set cap_{$pin}_$sel = $&cap
+    if abs(cap) lt 1e300
+      set cap_{$pin}_$sel = $&cap
+    else
+      echo Error: no finite capacitance at $pin with SEL at $sel
+      quit 1
+    end
     destroy
     alter vp{$pin} ac = 0
     alter r{$pin} = 1meg

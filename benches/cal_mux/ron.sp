@@ -49,6 +49,18 @@ meas dc r_on_mid_ohm find r_worse at=$&half
 
 let a_max = vecmax(r_a)
 let b_max = vecmax(r_b)
+
+* a missing, infinite or nan value stops the run with an error
+* only a finite value passes the test, since nan compares false and a missing vector makes the condition false
+* both sweeps are tested at every point, because the peak search and vecmax step over a nan
+foreach name r_a r_b r_on_mid_ohm peak peak_v a_max b_max points
+  if vecmin(abs($name) lt 1e300)
+    continue
+  end
+  echo Error: $name is missing or not finite
+  quit 1
+end
+
 echo r_on_max_ohm = $&peak
 echo r_on_peak_v = $&peak_v
 echo r_on_a_max_ohm = $&a_max

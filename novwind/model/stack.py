@@ -42,9 +42,14 @@ VIA_RESISTANCE_ROWS = {
     "TopVia1": "RTV1",
     "TopVia2": "RTV2",
 }
+# contacts from Metal1 to the silicided diffusion, by implant
+CONTACT_RESISTANCE_ROWS = {
+    "nSD": "RCM1NSD",
+    "pSD": "RCM1PSD",
+}
 SUBSTRATE_ROW = "RSBLK"
 STACK_ROWS = tuple(SHEET_RESISTANCE_ROWS.values()) + tuple(GAP_CAPACITANCE_ROWS.values())
-SPEC_ROWS = STACK_ROWS + tuple(VIA_RESISTANCE_ROWS.values()) + (SUBSTRATE_ROW,)
+SPEC_ROWS = STACK_ROWS + tuple(VIA_RESISTANCE_ROWS.values()) + tuple(CONTACT_RESISTANCE_ROWS.values()) + (SUBSTRATE_ROW,)
 METALS = tuple(SHEET_RESISTANCE_ROWS)
 
 
@@ -344,6 +349,14 @@ def via_resistance(corner, pdk_root=None):
     _check_corner(corner)
     rows = read_spec_rows(pdk_root, tuple(VIA_RESISTANCE_ROWS.values()))
     return {via: Value(_pick(rows[name], corner), (rows[name].source,)) for via, name in VIA_RESISTANCE_ROWS.items()}
+
+
+def contact_resistance(corner, pdk_root=None):
+    """Resistance of one contact (ohm) to nSD and to pSD diffusion at the corner."""
+    _check_corner(corner)
+    rows = read_spec_rows(pdk_root, tuple(CONTACT_RESISTANCE_ROWS.values()))
+    return {implant: Value(_pick(rows[name], corner), (rows[name].source,))
+            for implant, name in CONTACT_RESISTANCE_ROWS.items()}
 
 
 # substrate

@@ -222,10 +222,12 @@ devices sits in a guard ring of `novwind.geometry.guard_ring`, the diode units a
 budget and the sign-off of the drawing are in `doc/esd_pad.md`.
 
 Magic cannot extract the ESD units, so `make` also writes the project's own extraction,
-`build/extract/esd_pad.spice` (`python3 -m novwind.extract.esd_pad designs/esd_pad.toml
-build/gds/esd_pad.gds build/extract/esd_pad.spice`). It holds the schematic's devices, the drawn
-resistance of every wire of the 1 A path as a network at the thin corner, and the wiring
-capacitance that `novwind.extract.capacitance` finds in the GDS. signoff/esd_pad.toml names it as
+`build/extract/esd_pad.spice` (`python3 -m novwind.extract.esd_pad build/gds/esd_pad.gds
+build/extract/esd_pad.spice`), from the GDS alone. It holds every device as the kit's KLayout LVS
+deck extracts it, finger by finger, the resistance of the PAD, VDD and VSS wiring down to every
+contact from KLayout's resistance extractor at the thin corner, and the wiring capacitance that
+`novwind.extract.capacitance` finds in the GDS. A failed drawing or extraction leaves no netlist
+behind (the Makefile removes its target before each rule runs). signoff/esd_pad.toml names it as
 the pad's `extracted` netlist, and `signoff run signoff/esd_pad.toml` measures every row on it at
 tt, ss and ff and ends SIGNOFF PASS. The c_pad stretch row is missed at 402.7 fF and stands on
 `signoff/pending`. The hbm bench (`benches/esd_pad/hbm.sp`) discharges a 2 kV human-body model

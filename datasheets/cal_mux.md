@@ -1,6 +1,6 @@
 # cal_mux
 
-cal_mux is the 2:1 transmission-gate mux that routes the balun to a calibration port. Its layout is `build/gds/cal_mux.gds`. This datasheet was written by `python3 -m novwind.views.datasheet cal_mux` from the sign-off run `1.6c-PASS-20261225T150132Z-64a6c1af` and is rebuilt, never edited by hand.
+cal_mux is the 2:1 transmission-gate mux that routes the balun to a calibration port. Its layout is `build/gds/cal_mux.gds`. This datasheet was written by `python3 -m novwind.views.datasheet cal_mux` from the sign-off run `1.6c-PASS-20261225T191451Z-a01fec19` and is rebuilt, never edited by hand.
 
 The run's verdict was SIGNOFF PASS.
 
@@ -31,10 +31,10 @@ Values are in the unit of the row's limit. The margin is the distance to the nea
 
 | row | definition | limit | kind | tt | ss | ff | worst margin | status | run |
 |---|---|---|---|---|---|---|---|---|---|
-| r_on | worst on-resistance of either path, input swept 0 to 3.3 V | at most 50 ohm | stretch | 31.744 | 49.172 | 21.609 | 0.8276 ohm (1.7 % of the limit) at ss | met | `1.6c-PASS-20261225T150132Z-64a6c1af` |
-| r_on_mismatch | worst on-resistance over 30 mismatch samples with fixed seeds | at most 50 ohm | stretch | 31.719 to 31.833 over 30 samples | not run | not run | 18.167 ohm (36.3 % of the limit) at tt sample 29 | met | `1.6c-PASS-20261225T150132Z-64a6c1af` |
-| insertion_loss | on path at 1 GHz between 50 ohm source and load, input biased at VDD/2, either path selected | at most 6 dB | binding | 2.4191 | 3.2502 | 2.0337 | 2.7498 dB (45.8 % of the limit) at ss | met | `1.6c-PASS-20261225T150132Z-64a6c1af` |
-| isolation | from the deselected input to OUT at 1 GHz, 50 ohm terminations, positive dB | at least 20 dB | binding | 34.905 | 33.657 | 35.689 | 13.657 dB (68.3 % of the limit) at ss | met | `1.6c-PASS-20261225T150132Z-64a6c1af` |
+| r_on | worst on-resistance of either path, input swept 0 to 3.3 V | at most 50 ohm | stretch | 31.744 | 49.172 | 21.609 | 0.8276 ohm (1.7 % of the limit) at ss | met | `1.6c-PASS-20261225T191451Z-a01fec19` |
+| r_on_mismatch | worst on-resistance over 30 mismatch samples with fixed seeds | at most 50 ohm | stretch | 31.719 to 31.833 over 30 samples | not run | not run | 18.167 ohm (36.3 % of the limit) at tt sample 29 | met | `1.6c-PASS-20261225T191451Z-a01fec19` |
+| insertion_loss | on path at 1 GHz between 50 ohm source and load, input biased at VDD/2, either path selected | at most 6 dB | binding | 2.4192 | 3.25 | 2.0338 | 2.75 dB (45.8 % of the limit) at ss | met | `1.6c-PASS-20261225T191451Z-a01fec19` |
+| isolation | from the deselected input to OUT at 1 GHz, 50 ohm terminations, positive dB | at least 20 dB | binding | 34.87 | 33.629 | 35.65 | 13.629 dB (68.1 % of the limit) at ss | met | `1.6c-PASS-20261225T191451Z-a01fec19` |
 
 r_on_mismatch runs at tt only, because mismatch is sampled at the typical corner.
 
@@ -54,12 +54,12 @@ R_on of each path against its input from 0 to 3.3 V at tt, ss and ff, on the run
 
 ## Run
 
-The run id `1.6c-PASS-20261225T150132Z-64a6c1af` joins signoff's version (1.6c), the verdict (PASS), the UTC time at which the run wrote its report.json (2026-12-25 15:01:32) and the first 8 hex digits of a SHA-256 over the run's input hashes (64a6c1af), one `path hash` line per input in path order. The datasheet read build/signoff/cal_mux/report.json and spec/values.csv. The run read these inputs (first 16 hex digits of each SHA-256):
+The run id `1.6c-PASS-20261225T191451Z-a01fec19` joins signoff's version (1.6c), the verdict (PASS), the UTC time at which the run wrote its report.json (2026-12-25 19:14:51) and the first 8 hex digits of a SHA-256 over the run's input hashes (a01fec19), one `path hash` line per input in path order. The datasheet read build/signoff/cal_mux/report.json and spec/values.csv. The run read these inputs (first 16 hex digits of each SHA-256):
 
 | input | SHA-256 |
 |---|---|
-| `benches/cal_mux/ac.sp` | `7bfe159dc5fa337d` |
-| `benches/cal_mux/ron.sp` | `9d6817cf00d7d813` |
+| `benches/cal_mux/ac.sp` | `4bbb11ba7311af22` |
+| `benches/cal_mux/ron.sp` | `8f866f95d28f4fd2` |
 | `build/gds/cal_mux.gds` | `a00f62b38d1e08fd` |
 | `build/views/cal_mux.lef` | `5af4b8389113e636` |
 | `build/views/cal_mux.spice` | `73fde3480a6fdfdb` |

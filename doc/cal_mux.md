@@ -106,6 +106,15 @@ V. At ss the sweep reaches 3.3 V while the supply is 3.0 V, as the r_on row asks
 sweep puts the pmos junctions 0.3 V forward, which the difference also removes. The peak search
 starts from the first point, so a sign error reads as a negative figure and never as 0.
 
+Both benches stop with an `Error:` line and exit status 1 when a figure is missing, infinite or
+not a number, for instance when an open OUT leaves no current to divide by, so such a run is void
+for signoff and for `novwind.sim` (`tests/test_cal_mux.py`, with the stand-ins
+`tests/cases/cal_mux_open_out.spice` and `cal_mux_short_in_a.spice`). signoff still only notes a void
+run of a stretch row, and both ron rows are stretch rows, so a broken path that only the ron bench
+sees gives a note and not a failure. A drawn copy whose Metal3 landing on gate A's via stack is
+deleted fails the kit's DRC and LVS and signoff's drc, while signoff's lvs passes it
+(`doc/esd_pad.md`, layout changes).
+
 ## Specification on the schematic
 
 `signoff sim` of the ron and ac benches on `cells/cal_mux.spice` (2026-12-25, 12:48 UTC). The margin

@@ -116,23 +116,43 @@ Run of 2026-12-25 12:25 UTC (`studies/esd_pad_path.txt`):
 | clamp sources to the VSS pin | 0.0530 | 0.0910 | 0.15 |
 | whole path | 0.2032 | 0.3635 | 0.50 |
 
-Each segment lies inside its budget at wcs and 125 C. With the budget study's slopes (1.0 V per
-ohm in the pad and the rail, 1.17 V per ohm in the clamp's source), the drawn wires would add about
-0.38 V to the 5.316 V of the schematic at ss, about 5.70 V in all. The extraction read 5.600 V. The first drawing of the
-exit took each PAD spine to TopMetal2 through one column of TopVia2 and read 0.287 ohm for the pad
+Each segment of the hand sum lies inside its budget at wcs and 125 C. The first drawing of the exit
+took each PAD spine to TopMetal2 through one column of TopVia2 and read 0.287 ohm for the pad
 segment at wcs and 125 C, so the combs now stop at TopMetal1.
+
+The extraction (below) holds what the hand sum leaves out: the PCells' own Metal1 and Metal2, the
+contacts and the Via1 over the diffusion. `python3 studies/esd_pad_network.py` solves its network
+with each segment's ends joined, and the whole path with the diodes and the clamp as resistors
+(`studies/esd_pad_network.txt`, run of 2026-12-25 19:11 UTC, thin-corner sheets, vias and
+contacts):
+
+| segment of the 1 A path | network, 25 C (ohm) | network, 125 C (ohm) | hand sum, wcs, 125 C (ohm) | budget (ohm) |
+|---|---|---|---|---|
+| pad metal and its exit to the VDD diode anodes | 0.2193 | 0.2391 | 0.1155 | 0.15 |
+| VDD diode cathodes to the clamp drains | 0.1901 | 0.2232 | 0.1570 | 0.20 |
+| clamp sources to the VSS pin | 0.0778 | 0.0906 | 0.0910 | 0.15 |
+| whole path, PAD to VSS | 0.5046 | 0.5733 | 0.3635 | 0.50 |
+| -1 A: pad metal to the VSS diode cathodes | 0.3751 | 0.4091 | | |
+| -1 A: VSS diode anodes to the VSS pin | 0.2807 | 0.3270 | | |
+
+The pad and rail segments and the whole path are over their budgets at 125 C. In the pad segment
+the 231 contacts and 72 Via1 over each of the four anodes take 0.024 and 0.07 ohm, and the VDD
+diodes' N+ rings reach the rail spines through their own contacts and Metal1 in the same way. The
+budget was written for the wires outside the PCells, and the pad's figures below are what the
+whole path gives: v_pad_pos at ss reads 5.844 V, inside 6 V, with the rail at 3.344 V.
 
 ### Sign-off of the drawing
 
-`signoff run signoff/esd_pad.toml` of 2026-12-25 12:23 UTC ends SIGNOFF PASS:
+`signoff run signoff/esd_pad.toml` of 2026-12-25 19:06 UTC (run `1.6c-PASS-20261225T190605Z-0dc6dab6`)
+ends SIGNOFF PASS:
 
 | check | result |
 |---|---|
 | drc | no violation of the kit's KLayout deck (density and antenna rules are not run by signoff) |
 | lvs | 36 devices and 3 ports match; signoff extracts the pad with the kit's KLayout deck, for its ESD units |
-| pex | the project's own extraction (below) matches the schematic and holds 1,252 fF of wiring against Magic's 2,000 fF |
-| spec | every row measured on the extraction at tt, ss and ff; both binding rows met, c_pad missed (stretch) |
-| faults | clamp_narrow (7.599 V at ss on the drawn pad) and clamp_ring_broken caught |
+| pex | the project's own extraction (below) matches the schematic and holds 1,252 fF and 12,465 resistors of wiring, against Magic's 2,000 fF |
+| spec | every row measured on the extraction at tt, ss and ff; every binding row met; c_pad, hbm_pad_pos_vss and hbm_pad_neg_vdd missed (stretch) |
+| faults | clamp_narrow and clamp_ring_broken caught |
 
 The kit's KLayout LVS deck in deep mode matches the drawing against `cells/esd_pad.cdl` as well
 (`make lvs-kit`). The CDL is the same netlist as `cells/esd_pad.spice` with each device written by
@@ -144,19 +164,37 @@ clamp_ring_broken cuts a 2 um slot through the clamp's ring, and the guard-ring 
 ## Extraction
 
 Magic has no ESD diode device, so signoff simulates the pad on the project's own extraction,
-`build/extract/esd_pad.spice`, which `make` writes with `python3 -m novwind.extract.esd_pad
-designs/esd_pad.toml build/gds/esd_pad.gds build/extract/esd_pad.spice`. It holds three parts.
+`build/extract/esd_pad.spice`, which `make` writes from the GDS alone with `python3 -m
+novwind.extract.esd_pad build/gds/esd_pad.gds build/extract/esd_pad.spice`. Nothing in it comes from
+the design file or the schematic. It holds three parts.
 
-- The devices are the schematic's kit devices, with the terminals on the 1 A path moved onto pieces
-  of their nets (PAD__*, VDD__*, VSS__*). The kit LVS and signoff's lvs show that the drawing holds
-  exactly these devices. The extraction refuses a GDS that is not the drawing of the design it is
-  given.
-- The wires of the 1 A path are a resistor network from the drawn boxes. It follows the pad's exit
-  past every PAD spine, each spine's finger and via stacks, each VDD spine up to its plate and the
-  VDD bus, the bus along to the port and the clamp's rails, each rail down its units' drains, and the
-  same on VSS. The sheets and vias are the process specification's maximum (the thin corner), at
-  27 C with each metal's temperature coefficient as `tc1`, so the network is the worst case at
-  every corner. The PCells' own metal is left out.
+- The devices are those that the kit's KLayout LVS deck extracts from the GDS, run flat with
+  `--no_simplify --no_series_res --no_parallel_res` so that every finger, diode unit and resistor
+  segment stays a device of its own with its drawn sizes (W, L, AS, AD, PS and PD of each finger),
+  read from the deck's database. The deck writes that database only after a comparison, so it is
+  given `cells/esd_pad.cdl`. Its verdict is not read, because signoff's lvs judges the extraction
+  against the schematic. The pad holds 510 sg13_hv_nmos and 49 sg13_hv_pmos fingers, 4
+  diodevdd_2kv and 2 diodevss_2kv units, 11 rppd segments and the cap_cmim. Nets the drawing does
+  not label keep the deck's numbers (net2 and so on).
+- The wiring of PAD, VDD and VSS is a resistor network from KLayout's resistance extractor
+  (`klayout.pex.RNetExtractor`, square counting) over the net's own shapes on Metal1 to TopMetal2,
+  with every via layer at the kit's resistance per via and every contact at the kit's resistance to
+  nSD or pSD diffusion. Each diffusion terminal of a finger or diode unit on those nets is a port of
+  the network: the diffusion shape it stands on, reached through its own contacts, with the
+  diffusion's sheet taken as 1 mohm/sq because the device model holds its resistance. At 1 uohm/sq a
+  whole signoff run (2026-12-25, 18:36 to 18:51 UTC, report not kept) read the supply current at tt
+  as -0.0008 uA and the leakage row as 1.545 nA, ngspice's rounding over conductances 18 decades
+  apart; at 1 mohm/sq the dc bench at tt reads 0.00046 uA and 0.013 nA at 25 C, as the schematic
+  does. The ports
+  PAD, VDD and VSS are the pad opening and the points of the VDD and VSS labels on the buses (a
+  line across the bus, as the extractor takes a point). Inner nodes of up to 16 neighbours are then
+  removed by star-mesh transforms, which are exact at DC, and links above 1 Gohm are dropped. The
+  sheets, vias and contacts are the process specification's maximum (the thin corner), sections
+  2.13 and 2.14, at 27 C. Each net takes one temperature coefficient as `tc1`, set so that its
+  resistance from the port to every terminal joined is exact at 27 and 127 C, because KLayout joins
+  the raw elements in an order that changes from run to run and a coefficient per element cannot
+  be matched between two extractions. Bulk, gate and resistor terminals on PAD, VDD and VSS sit on
+  the port node.
 - The wiring capacitance comes from `novwind.extract.capacitance`. Nets are found through Cont
   and the vias, and named by the labels of the top cell (PAD, VDD, VSS, gate, stage1, stage2 and
   timer). A wire couples to the substrate (VSS) or to the NWell (VDD) where nothing lies below it,
@@ -165,7 +203,13 @@ designs/esd_pad.toml build/gds/esd_pad.gds build/extract/esd_pad.spice`. It hold
   wires on its own layer or the one below, by Sakurai and Tamaru's formula, out to 2 um. The
   dielectric heights are those of the thin corner. Diffusion counts only as a plate under wires,
   and the gate over its channel, the resistor bodies and the MIM's plates are left to the device
-  models, which hold them.
+  models, which hold them. The capacitors sit on the port nodes of PAD, VDD and VSS.
+
+The extraction refuses a missing or unreadable GDS, a GDS whose top cell is not esd_pad, a device
+of a model it does not know, a terminal that stands on no diffusion shape or on several, and a
+terminal node that no wire of its net reaches. The Makefile removes the old netlist before the
+extraction runs, and the pad's drawing rule removes it too, so that a failed drawing or extraction
+leaves no netlist for signoff to simulate (`tests/test_make.py`).
 
 The own extraction reads 1,252 fF and Magic 2,000 fF. Most of the difference is on the clamp gate
 (683 fF in Magic, 380 fF here) and on the timer's inner nodes (22.5 fF each in Magic, under 0.2 fF
@@ -176,23 +220,39 @@ its exit and about 75 fF in the Metal1 and Metal2 combs of the ESD PCells.
 
 ## Specification on the layout
 
-`signoff run signoff/esd_pad.toml` on the extraction of 2026-12-25 12:23 UTC, beside the schematic's
-run of 09:54 UTC. The margin is the worst corner's.
+`signoff run signoff/esd_pad.toml` on the extraction of 2026-12-25 19:06 UTC, beside the schematic's
+run of 09:54 UTC and the previous extraction's run of 12:23 UTC, whose network came from the design
+file and whose devices were the schematic's. The margin is the worst corner's.
 
-| row | kind | limit | layout tt | layout ss | layout ff | layout margin | schematic margin |
-|---|---|---|---|---|---|---|---|
-| v_pad_pos (V) | stretch | <= 6 | 5.292 | 5.600 | 5.069 | 0.400 at ss | 0.684 at ss |
-| v_pad_neg (V) | stretch | <= 6 | 4.258 | 4.262 | 4.251 | 1.738 at ss | 2.003 at ff |
-| leakage (nA, 85 C, 3.3 V) | stretch | <= 50 | 0.0250 | 0.0250 | 0.0250 | 49.98 | 49.99 |
-| c_pad (fF) | stretch | <= 300 | 335.5 | 402.7 | 314.4 | missed by 102.7 at ss | 72.5 at ss |
-| supply_current (uA) | binding | <= 10 | 0.00046 | 0.0562 | 0.00077 | 9.944 at ss | 9.944 at ss |
-| ramp_trigger (mA) | binding | <= 1 | 0.0030 | 0.0014 | 0.0052 | 0.995 at ff | 0.995 at ff |
+| row | kind | limit | layout tt | layout ss | layout ff | layout margin | previous layout margin | schematic margin |
+|---|---|---|---|---|---|---|---|---|
+| v_pad_pos (V) | stretch | <= 6 | 5.520 | 5.844 | 5.287 | 0.156 at ss | 0.400 at ss | 0.684 at ss |
+| v_pad_neg (V) | stretch | <= 6 | 4.625 | 4.657 | 4.601 | 1.343 at ss | 1.738 at ss | 2.003 at ff |
+| leakage (nA, 85 C, 3.3 V) | stretch | <= 50 | 0.0133 | 0.0133 | 0.0133 | 49.99 | 49.98 | 49.99 |
+| c_pad (fF) | stretch | <= 300 | 335.5 | 402.7 | 314.4 | missed by 102.7 at ss | missed by 102.7 at ss | 72.5 at ss |
+| supply_current (uA) | binding | <= 10 | 0.00046 | 0.0562 | 0.00077 | 9.944 at ss | 9.944 at ss | 9.944 at ss |
+| ramp_trigger (mA) | binding | <= 1 | 0.0036 | 0.0016 | 0.0062 | 0.994 at ff | 0.995 at ff | 0.995 at ff |
 
-Both binding rows are met on the layout. The drawn wires cost the 1 A event 0.28 V at ss, less than
-the 0.38 V that the hand sum of the drawn path estimated. The leakage figure stays on the
-simulator's gmin floor, and the extraction's extra nodes add their own share of it. c_pad is the
-stretch row that the drawing misses. The own esd check runs the esd bench on the extraction at ss in
-`make test` and reads 5.600 V on the pad and 3.381 V on the rail.
+Both binding rows are met on the layout. The rows that moved by more than 1 % from the previous
+extraction moved for these reasons:
+
+- v_pad_pos rises 4.3 % at ss (5.600 to 5.844 V), because the network now holds the PCells' metal,
+  contacts and Via1: the pad segment reads 0.239 ohm at 125 C where the previous network's was
+  close to the hand sum's 0.116, and the rail segment 0.223 against 0.157.
+- v_pad_neg rises 9 % (4.262 to 4.657 V at ss). Its path runs through the two VSS units alone, whose
+  PCell metal and cuts read 0.409 ohm from the pad to their cathodes and 0.327 ohm from their anodes
+  to the VSS pin at 125 C, each over only two units.
+- leakage falls from 0.025 to 0.0133 nA, the schematic's figure. The previous extraction's excess
+  was put down to gmin on its extra nodes, which this far larger network does not show, so that
+  reading was wrong; its cause was not traced. Both figures lie on the simulator's gmin floor.
+- ramp_trigger rises 15 to 20 % (0.0014 to 0.0016 mA at ss), from the devices as drawn: the clamp
+  and chain as 559 separate fingers charge more junction on the ramp than 12 units of 40 fingers
+  with the model's own junction areas. The previous network with the fingers split read 8.7 % more
+  at ss, and this extraction with the deck's AS, AD, PS and PD taken out reads 1.5 % less at tt.
+
+c_pad is the stretch row that the drawing misses; its wiring capacitance comes from the same GDS
+as before and did not change. The own esd check runs the esd bench on the extraction at ss in
+`make test` and reads 5.844 V on the pad and 3.344 V on the rail.
 
 ### c_pad
 
@@ -203,7 +263,7 @@ drawings were tried, each extracted with `novwind.extract.capacitance` and added
 
 | attempt | PAD wiring (fF) | c_pad at ss (fF) |
 |---|---|---|
-| as drawn (signoff run of 12:23 UTC) | 175.2 | 402.7 |
+| as drawn (signoff runs of 12:23 and 19:06 UTC) | 175.2 | 402.7 |
 | exit in TopMetal2 alone, without the TopMetal1 under it | 168.2 | about 395.7 |
 | as the second, with a 60 um pad | 153.5 | about 380.7 |
 
@@ -216,18 +276,21 @@ take fewer diode units, which the 1 A row cannot spare at ss.
 
 `python3 studies/esd_pad_crossings.py` runs the esd and dc benches at the crossings that the locked
 corners leave out, on the extraction and on the schematic (`studies/esd_pad_crossings.txt`, run of
-2026-12-25 12:25 UTC). Every figure is met at every crossing.
+2026-12-25 19:12 UTC on the extraction from the GDS). Every figure is met at every crossing.
 
 | crossing | view | v_pad_pos (V) | rail (V) | v_pad_neg (V) | ramp (mA) | supply (uA) |
 |---|---|---|---|---|---|---|
-| ss, -40 C, 3.0 V | layout | 5.348 | 3.145 | 4.251 | 0.0051 | 0.00003 |
+| ss, -40 C, 3.0 V | layout | 5.567 | 3.105 | 4.601 | 0.0061 | 0.00003 |
 | ss, -40 C, 3.0 V | schematic | 5.143 | 3.127 | 3.997 | 0.0048 | 0.00003 |
-| ff, 125 C, 3.0 V | layout | 5.322 | 2.804 | 4.262 | 0.0013 | 0.538 |
+| ff, 125 C, 3.0 V | layout | 5.565 | 2.860 | 4.657 | 0.0015 | 0.538 |
 | ff, 125 C, 3.0 V | schematic | 5.039 | 2.791 | 3.921 | 0.0012 | 0.538 |
-| ff, -40 C, 3.6 V, res and cap wcs | layout | 5.068 | 2.666 | 4.251 | 0.0049 | 0.0008 |
+| ff, -40 C, 3.6 V, res and cap wcs | layout | 5.286 | 2.690 | 4.601 | 0.0054 | 0.0008 |
 | ff, -40 C, 3.6 V, res and cap wcs | schematic | 4.863 | 2.669 | 3.997 | 0.0048 | 0.0008 |
-| ss, 125 C, 3.0 V, res and cap bcs | layout | 5.601 | 3.382 | 4.262 | 0.0013 | 0.0562 |
+| ss, 125 C, 3.0 V, res and cap bcs | layout | 5.845 | 3.345 | 4.657 | 0.0016 | 0.0562 |
 | ss, 125 C, 3.0 V, res and cap bcs | schematic | 5.317 | 3.371 | 3.921 | 0.0012 | 0.0562 |
+
+The extraction's resistors take the thin corner's sheets at every corner, so the passive crossings
+move only the devices' resistors and capacitors on the layout.
 
 ### HBM
 
@@ -270,33 +333,37 @@ to the grounded supply, VDD dips only 0.06 to 0.22 V under VSS, and the signed p
 The rail rows are binding at 5.3 V, the minimum drain breakdown of the sg13_hv_nmos (row
 BVDSSNHV045, SG13G2 Process Specification, section 2.4). The pad rows are stretch rows at 6 V, the
 specification's pad bound for the 1 A event. The layout's figures are those of `signoff run
-signoff/esd_pad.toml` on the extraction of 2026-12-25 13:33 UTC (SIGNOFF PASS), and the schematic's
-are from `signoff sim signoff/esd_pad.toml hbm --corner C --schematic` of 13:27 UTC:
+signoff/esd_pad.toml` on the extraction of 2026-12-25 19:06 UTC (SIGNOFF PASS), and the schematic's
+are from `signoff sim signoff/esd_pad.toml hbm --corner C --schematic` of 13:27 UTC. The previous
+extraction's run of 13:33 UTC is beside them:
 
-| row | kind | limit | layout tt | layout ss | layout ff | layout margin | schematic margin |
-|---|---|---|---|---|---|---|---|
-| hbm_rail_pos_vss (V) | binding | <= 5.3 | 3.447 | 3.839 | 3.049 | 1.461 at ss | 1.396 at ss |
-| hbm_rail_neg_vss (V) | binding | <= 5.3 | 0.215 | 0.192 | 0.216 | 5.084 at ff | 5.148 at ff |
-| hbm_rail_pos_vdd (V) | binding | <= 5.3 | 0.202 | 0.189 | 0.204 | 5.096 at ff | 5.229 at ff |
-| hbm_rail_neg_vdd (V) | binding | <= 5.3 | 3.440 | 3.913 | 3.013 | 1.387 at ss | 1.401 at ss |
-| hbm_pad_pos_vss (V) | stretch | <= 6 | 5.966 | 6.319 | 5.712 | missed by 0.319 at ss | 0.025 at ss |
-| hbm_pad_neg_vss (V) | stretch | <= 6 | 4.955 | 4.974 | 4.938 | 1.026 at ss | 1.371 at ff |
-| hbm_pad_pos_vdd (V) | stretch | <= 6 | 3.768 | 3.746 | 3.777 | 2.223 at ff | 2.410 at ff |
-| hbm_pad_neg_vdd (V) | stretch | <= 6 | 7.122 | 7.505 | 6.850 | missed by 1.505 at ss | missed by 1.043 at ss |
+| row | kind | limit | layout tt | layout ss | layout ff | layout margin | previous layout margin | schematic margin |
+|---|---|---|---|---|---|---|---|---|
+| hbm_rail_pos_vss (V) | binding | <= 5.3 | 3.547 | 3.993 | 3.100 | 1.307 at ss | 1.461 at ss | 1.396 at ss |
+| hbm_rail_neg_vss (V) | binding | <= 5.3 | 0.215 | 0.206 | 0.214 | 5.085 at tt | 5.084 at ff | 5.148 at ff |
+| hbm_rail_pos_vdd (V) | binding | <= 5.3 | 0.199 | 0.193 | 0.200 | 5.100 at ff | 5.096 at ff | 5.229 at ff |
+| hbm_rail_neg_vdd (V) | binding | <= 5.3 | 3.534 | 4.006 | 3.111 | 1.294 at ss | 1.387 at ss | 1.401 at ss |
+| hbm_pad_pos_vss (V) | stretch | <= 6 | 6.237 | 6.606 | 5.973 | missed by 0.606 at ss | missed by 0.319 at ss | 0.025 at ss |
+| hbm_pad_neg_vss (V) | stretch | <= 6 | 5.401 | 5.453 | 5.363 | 0.547 at ss | 1.026 at ss | 1.371 at ff |
+| hbm_pad_pos_vdd (V) | stretch | <= 6 | 4.008 | 3.998 | 4.008 | 1.992 at ff | 2.223 at ff | 2.410 at ff |
+| hbm_pad_neg_vdd (V) | stretch | <= 6 | 7.598 | 8.024 | 7.299 | missed by 2.024 at ss | missed by 1.505 at ss | missed by 1.043 at ss |
 
-Every rail row is met with at least 1.39 V to spare. The rail's peak comes about 0.4 ns into the
+Every rail row is met with at least 1.29 V to spare. The pad rows rise by 0.24 to 0.52 V and the
+rails by up to 0.15 V against the previous extraction, for the reasons given for v_pad_pos and
+v_pad_neg above: the PCells' metal and cuts in the network, at 1.22 A here. hbm_pad_pos_vss now
+misses at tt too (6.237 V). The rail's peak comes about 0.4 ns into the
 event, before the inverters have lifted the clamp gate, and by the current's peak at 18 ns the rail
 has fallen to 2.5 V (schematic, ss). Two pad rows miss. In neg_vdd the event passes through the
 clamp and then the two VSS units, which share 1.22 A, so the pad carries the rail and a diode drop
 in series at every corner. In pos_vss the extraction at ss adds its wiring to a schematic figure
 that meets 6 V by only 25 mV. The 6 V bound was set for 1 A, and the HBM peak is 1.22 A.
 
-The clamp releases in pos_vss and neg_vdd only, where it carries the event:
+The clamp releases in pos_vss and neg_vdd only, where it carries the event (run of 19:06 UTC):
 
 | mode | gate falls, layout tt / ss / ff (us) | rail after it, layout tt / ss / ff (V) |
 |---|---|---|
-| pos_vss | 0.390 / 0.449 / 0.323 | 1.003 / 1.620 / 1.003 |
-| neg_vdd | 0.388 / 0.448 / 0.322 | 1.003 / 1.591 / 1.003 |
+| pos_vss | 0.392 / 0.451 / 0.326 | 1.004 / 1.584 / 1.004 |
+| neg_vdd | 0.390 / 0.449 / 0.324 | 1.004 / 1.570 / 1.004 |
 
 In both modes the gate follows the rail down through 1 V. At tt and ff the rail never rises past
 that 1 V again. At ss the clamp stays off while the tail of the source charges the open rail back
@@ -529,6 +596,29 @@ that the locked corners leave out, it reads 2.26 mA against 0.00137 mA with bcs 
 control with 7 of 10 segments bridged reads 7.16 V here against the review's 9.43 V; the bridging
 of the two runs was not compared.
 
+### Layout changes and what each check sees
+
+A seeded random draw of sixteen changes to the built GDS (outside CI) found two that the checks did
+not all see. Each is now a case in `tests/cases/draw/layout_cases.toml`, applied to a fresh drawing
+by `tests/draw_edits.py` and judged in `tests/test_draw_cases.py`, `tests/test_esd_extract.py` and
+`studies/esd_pad_network.py`.
+
+| change | kit DRC | kit LVS | signoff drc | signoff lvs | own checks | extraction and rows |
+|---|---|---|---|---|---|---|
+| contact_drop: 21 contacts and 7 Via1 taken from the three easternmost strips of the east column's lowest clamp unit, 7 of the 29 contacts of each strip | clean | match | not run | not run | guard ring and rule script pass | the strip's resistance from VDD rises 26.4 %, the unit's 0.029 %; no row moves |
+| gate_via_cut: the Metal3 landing of the via stack from cal_mux's gate A nmos gate to the SELB line deleted | M3.c1 and V3.c1 | no match | fails (M3.c1, V3.c1) | passes ("6 devices and 6 ports match") | not run | not extracted by the project |
+
+For contact_drop the extraction now follows the drawing: the drain strip at x = 214.58 um reads
+6.088 ohm from the VDD port as drawn and 7.695 ohm with 22 of its contacts left and its Via1 column
+cut, at wcs and 125 C (`studies/esd_pad_network.txt`). The hand figure of the contacts alone is
+22 / 22 - 22 / 29 = 0.241 ohm, and the test holds the rise above 0.9 of that. The clamp unit as a
+whole, from VDD to its 20 drain strips and from its 21 source strips to VSS, rises from 1.50553 to
+1.50597 ohm, because the current of three fingers out of 480 finds its way round. No row of the
+specification bounds a finger's contacts, so the case stands on `signoff/pending` as
+`missing:esd_pad:draw/contact_drop` with these figures. For gate_via_cut, the kit's DRC and LVS
+fail the copy and signoff's drc fails it, while signoff's lvs on Magic's extraction still finds
+every device and port matched (runs of 2026-12-25 on a scratch copy, outside CI).
+
 ## The kit's analog pad
 
 The kit's sg13g2_IOPadAnalog, included from the kit's IO library at run time, was run on the same
@@ -591,7 +681,10 @@ The extraction has second opinions of its own in `tests/test_esd_extract.py`:
 
 | figure | second opinion | extraction | agreement |
 |---|---|---|---|
-| wiring of the 1 A path at 125 C | 0.3635 ohm, the hand sum of the drawn wires at wcs, worst unit with equal shares (`studies/esd_pad_path.txt`) | 0.303 ohm, a nodal solve of the extracted resistors with 8.3 ohm per VDD diode and 12 ohm per clamp unit | 0.83, inside the test's 0.5 to 1.0 |
+| wiring of the 1 A path at 125 C | 0.3635 ohm, the hand sum of the drawn wires at wcs, worst unit with equal shares, without the PCells' metal, contacts and Via1 (`studies/esd_pad_path.txt`) | 0.573 ohm, a nodal solve of the extracted resistors with 8.3 ohm per VDD diode and 12 ohm per clamp unit | 1.58, inside the test's 1.0 to 2.0 |
+| contacts and Via1 under the four VDD diode anodes at 125 C | 0.0238 and 0.0694 ohm by hand, 231 contacts at 22 ohm and 72 Via1 at 20 ohm over each anode, shared equally | the drop in the PAD segment when the extractor's contacts or Via1 are made a ten-thousandth | within the test's 20 % |
+| the VSS bus as a strap | its sheets (Metal3, Metal4, Metal5 and TopMetal1 in parallel) times length over width | KLayout's extractor on the bus's own shapes between two points 20 um from its ends | within the test's 10 % |
+| one drain strip with 7 of 29 contacts gone | 22 / 22 - 22 / 29 = 0.241 ohm more, from the contacts alone | 1.606 ohm more, the contacts and the Via1 cut over them | above the test's 0.9 of the hand figure |
 | c_pad at ss | the schematic's c_pad plus the extracted capacitors on PAD | ac.sp on the extraction | within 5 % |
 | PAD's TopMetal2 to everything | 45.7 fF by hand, the 80 um square and the exit's two strips over the substrate at the thin corner | 50.7 fF, the rest in the spine fingers | inside the test's 1.0 to 1.25 |
 

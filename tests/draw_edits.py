@@ -4,6 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from novwind import kit
+from novwind.layout import reader
 
 CASES = Path(__file__).resolve().parent / "cases" / "draw" / "layout_cases.toml"
 KINDS = ("remove_shapes",)
@@ -108,16 +109,12 @@ def apply(case_name, gds_in, gds_out, cases=CASES):
         raise EditError(f"no case {case_name!r} in {Path(cases).name}; it holds {', '.join(found)}")
     case = found[case_name]
 
-    layout = db.Layout()
     try:
-        layout.read(str(gds_in))
-    except RuntimeError as error:
+        layout, top = reader.read_layout(gds_in)
+    except (OSError, ValueError) as error:
         raise EditError(f"can't read the layout {gds_in}: {error}") from error
-    tops = layout.top_cells()
-    if len(tops) != 1 or tops[0].name != case["block"]:
-        raise EditError(f"case {case_name} edits {case['block']}, but {Path(gds_in).name} has the top cells "
-                        f"{', '.join(cell.name for cell in tops) or 'none'}")
-    top = tops[0]
+    if top.name != case["block"]:
+        raise EditError(f"case {case_name} edits {case['block']}, but {Path(gds_in).name} has the top cells {top.name}")
     top.flatten(-1, True)
 
     for number, edit in enumerate(case["edits"], 1):

@@ -176,43 +176,28 @@ def _region(layout, top, name):
 
 
 def _geometry(gds):
-    layout, top = reader.read_layout(gds)
+    found = reader.extract_nets(gds)
+    layout, top = found.layout, found.top
     if top.name != CELL:
         raise ExtractError(f"{gds} holds {top.name}, not {CELL}")
-    top.flatten(-1, True)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    metals = {metal: l2n.make_layer(layout.layer(*kit.layer(metal)), metal) for metal in kit.METALS}
-    for region in metals.values():
-        l2n.connect(region)
-    cuts = {}
-    for lower, via in zip(kit.METALS, kit.VIAS):
-        upper = kit.METALS[kit.METALS.index(lower) + 1]
-        cuts[via] = l2n.make_layer(layout.layer(*kit.layer(via)), via)
-        l2n.connect(metals[lower], cuts[via])
-        l2n.connect(cuts[via], metals[upper])
-    l2n.extract_netlist()
 
     # each port at its label on the highest metal, where the level above connects
-    labels = {}
-    for metal in reversed(kit.METALS):
-        for shape in top.shapes(layout.layer(*kit.layer(metal, "text"))).each():
-            if not shape.is_text() or shape.text.string not in PORTS:
-                continue
-            name = shape.text.string
-            if name in labels and labels[name][0] == metal:
-                raise ExtractError(f"{gds} labels {name} twice on {metal}")
-            labels.setdefault(name, (metal, db.Point(shape.text.x, shape.text.y)))
+    labels, nets = {}, {}
+    for name, metal, point, net in sorted(found.labels, key=lambda label: -kit.METALS.index(label[1])):
+        if name not in PORTS:
+            continue
+        if name in labels and labels[name][0] == metal:
+            raise ExtractError(f"{gds} labels {name} twice on {metal}")
+        if name in labels:
+            continue
+        if net is None:
+            raise ExtractError(f"label {name} lies on no {metal}")
+        labels[name] = (metal, db.Point(round(point.x / layout.dbu), round(point.y / layout.dbu)))
+        layers = {**found.metals, **found.cuts}
+        nets[name] = {layer: found.netlist.shapes_of_net(net, region, True).merged() for layer, region in layers.items()}
     missing = [port for port in PORTS if port not in labels]
     if missing:
         raise ExtractError(f"{gds} has no label {', '.join(missing)} on metal")
-
-    nets = {}
-    for port, (metal, point) in labels.items():
-        net = l2n.probe_net(metals[metal], point)
-        if net is None:
-            raise ExtractError(f"label {port} lies on no {metal}")
-        shapes = {name: l2n.shapes_of_net(net, region, True).merged() for name, region in {**metals, **cuts}.items()}
-        nets[port] = shapes
     diffusion = (_region(layout, top, "Activ") - _region(layout, top, "GatPoly")).merged()
     contacts = _region(layout, top, "Cont")
     psd = _region(layout, top, "pSD")

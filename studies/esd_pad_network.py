@@ -80,6 +80,9 @@ def main():
         edited = Path(scratch) / "contact_drop.gds"
         draw_edits.apply("contact_drop", GDS, edited)
         dropped = extraction.build(edited, Path(scratch) / "dropped")
+        texts = [extraction.extract(gds, Path(scratch) / f"again{index}") for index, gds in enumerate((GDS, edited))]
+    ss = runs.corners()["ss"]
+    events = runs.run_all([(text, "esd.sp", ss) for text in texts])
 
     figures = {temperature: segments(clean, temperature) for temperature in (25.0, HOT_C)}
     names = {"pad": "pad metal and its exit to the VDD diode anodes", "rail": "VDD diode cathodes to the clamp drains",
@@ -96,12 +99,16 @@ def main():
     before, after = unit(clean), unit(dropped)
     lines += ["",
               "# contact_drop (tests/cases/draw/layout_cases.toml) on the east column's lowest clamp unit, 125 C",
-              "| figure | as drawn (ohm) | contact_drop (ohm) | change |",
+              "| figure | as drawn | contact_drop | change |",
               "|---|---|---|---|",
-              f"| VDD to the unit's drains and its sources to VSS | {before[0]:.5f} | {after[0]:.5f} | "
+              f"| VDD to the unit's drains and its sources to VSS (ohm) | {before[0]:.5f} | {after[0]:.5f} | "
               f"{100 * (after[0] / before[0] - 1):+.3f} % |",
-              f"| VDD to the drain strip at x = 214.58 um | {before[1]:.4f} | {after[1]:.4f} | "
+              f"| VDD to the drain strip at x = 214.58 um (ohm) | {before[1]:.4f} | {after[1]:.4f} | "
               f"{100 * (after[1] / before[1] - 1):+.1f} % |"]
+    for name, measure in (("v_pad_pos_v", "V"), ("v_rail_peak_v", "V"), ("v_pad_neg_v", "V"), ("i_ramp_peak_ma", "mA")):
+        first, second = (event[name] for event in events)
+        lines.append(f"| esd bench at ss, {name} ({measure}) | {first:.6g} | {second:.6g} | "
+                     f"{100 * (second / first - 1):+.4f} % |")
     runs.publish(__file__, lines)
 
 

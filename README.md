@@ -5,10 +5,11 @@ transformer (fst), an ESD-protected RF pad (esd_pad) and a 2:1 calibration mux (
 blocks are built from a small set of layout primitives (via stacks, octagonal spiral segments,
 guard rings, diode and MOS finger arrays), so a coil or a pad is regenerated rather than redrawn.
 
-fst is drawn and signed off. esd_pad is drawn and signed off on the project's own extraction of
-the drawing, and cal_mux is drawn and signed off on Magic's. Their views (LEF, symbol, SPICE view
-and datasheet) are not built yet. Every part of the specification that is not built or not met yet
-is a row of `signoff/pending`.
+fst is drawn and signed off. esd_pad is drawn and signed off on the project's own extraction of the
+drawing, and cal_mux is drawn and signed off on Magic's. Every cell ships a LEF, an xschem symbol,
+a SPICE view and a datasheet. The high-turn-ratio transformer (htr) and the pad-plus-balun tile of
+the next release are not built yet. Every part of the specification that is not built or not met
+yet is a row of `signoff/pending`.
 
 ## Set-up
 
@@ -19,7 +20,10 @@ Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and the `kl
 the path. `make` installs the packages listed in `pyproject.toml` into the Python that runs it
 (`PYTHON`, default `python3`). The stack model reads the metal and dielectric extremes, the via
 resistances and the substrate resistivity from the kit's process specification with the `pypdf`
-package, which `make` installs with the rest.
+package, which `make` installs with the rest. `make test` runs its parts side by side on every core
+(`JOBS`, default the machine's count), each one's output kept together, and one `signoff run` per
+configuration. On the project's 8-core machine, `.ci/run` on a clean clone of commit 0b90261 took
+11 min 16 s, of which pytest took 10 min 15 s beside the signoff runs.
 
 ### Sign-off
 

@@ -66,7 +66,7 @@ The rows of the project's pending list that name esd_pad, as the list gives them
 | `missing:esd_pad:draw/timer_cap_half` | the timer capacitor at half its width, 15 x 30 um (tests/cases/draw/timer_cap_half.patch); the HBM rail after the clamp gate falls below 1 V, from 1.004 to 3.068 V at tt with PAD negative and VDD grounded, and from 1.728 to 3.676 V at ss with PAD positive and VSS grounded (studies/esd_pad_draw.txt, 2026-12-25 13:41 UTC); as timer_bridged_3, the HBM rows bound the rail's peak (3.906 V at ss) and no row bounds the timer's RC, while the ramp current falls (0.00124 to 0.00107 mA at ss), the safe way for ramp_trigger |
 | `missing:esd_pad:draw/pulldown_removed` | the clamp gate's 20 kohm pull-down removed (tests/cases/draw/pulldown_removed.patch); esd.i_ramp_peak_ma from 0.0028 to 0.0136 mA at tt, from 0.0047 to 0.0225 mA at ff, and from 0.0034 to 0.0347 mA at ff, 125 C, 3.0 V, wcs (studies/esd_pad_draw.txt, 2026-12-25 13:41 UTC); the skewed first inverter holds the clamp off on the ramp by itself, so the ramp stays 29 times under the 1 mA of ramp_trigger, and in every event the last inverter drives the gate, so no event figure moves by as much as 3 % |
 | `missing:esd_pad:draw/first_nmos_half` | the first inverter's nmos at half its width, 30 um (tests/cases/draw/first_nmos_half.patch); esd.i_ramp_peak_ma from 0.00124 to 0.00140 mA at ss, and from 0.0034 to 2.26 mA, over the 1 mA of ramp_trigger, at ff, 125 C, 3.0 V, wcs (studies/esd_pad_draw.txt, 2026-12-25 13:41 UTC); the weaker skew lets the clamp fire on the ramp only where hot fast devices at the low supply meet the long timer of wcs passives (0.00137 mA at ff, 125 C, 3.0 V with bcs), and the locked corners hold ff only at -40 C, 3.6 V, bcs, so ramp_trigger never runs that crossing |
-| `missing:esd_pad:draw/contact_drop` | 21 contacts and 7 Via1 taken from the three easternmost strips of the east column's lowest clamp unit, 7 of the 29 contacts of each (tests/cases/draw/layout_cases.toml); on the extraction from the GDS at wcs and 125 C the drain strip at x = 214.58 um reads 6.088 to 7.695 ohm from VDD (+26.4 %) and the unit 1.50553 to 1.50597 ohm (+0.029 %) (studies/esd_pad_network.txt, 2026-12-25 19:11 UTC); the kit's DRC and LVS, the guard-ring check and the rule script pass it, and no row bounds a finger's contacts, because the other 477 fingers carry the event |
+| `missing:esd_pad:draw/contact_drop` | 21 contacts and 7 Via1 taken from the three easternmost strips of the east column's lowest clamp unit, 7 of the 29 contacts of each (tests/cases/draw/layout_cases.toml); on the extraction from the GDS at wcs and 125 C the drain strip at x = 214.58 um reads 6.088 to 7.695 ohm from VDD (+26.4 %) and the unit 1.50553 to 1.50597 ohm (+0.029 %) and v_pad_pos at ss 5.84436 to 5.84437 V (studies/esd_pad_network.txt, 2026-12-25 19:51 UTC); the kit's DRC and LVS, the guard-ring check and the rule script pass it, and no row bounds a finger's contacts, because the other 477 fingers carry the event |
 
 ## Plots
 

@@ -123,7 +123,7 @@ segment at wcs and 125 C, so the combs now stop at TopMetal1.
 The extraction (below) holds what the hand sum leaves out: the PCells' own Metal1 and Metal2, the
 contacts and the Via1 over the diffusion. `python3 studies/esd_pad_network.py` solves its network
 with each segment's ends joined, and the whole path with the diodes and the clamp as resistors
-(`studies/esd_pad_network.txt`, run of 2026-12-25 19:11 UTC, thin-corner sheets, vias and
+(`studies/esd_pad_network.txt`, run of 2026-12-25 19:51 UTC, thin-corner sheets, vias and
 contacts):
 
 | segment of the 1 A path | network, 25 C (ohm) | network, 125 C (ohm) | hand sum, wcs, 125 C (ohm) | budget (ohm) |
@@ -247,8 +247,10 @@ extraction moved for these reasons:
   reading was wrong; its cause was not traced. Both figures lie on the simulator's gmin floor.
 - ramp_trigger rises 15 to 20 % (0.0014 to 0.0016 mA at ss), from the devices as drawn: the clamp
   and chain as 559 separate fingers charge more junction on the ramp than 12 units of 40 fingers
-  with the model's own junction areas. The previous network with the fingers split read 8.7 % more
-  at ss, and this extraction with the deck's AS, AD, PS and PD taken out reads 1.5 % less at tt.
+  with the model's own junction areas. The esd bench on a copy of the previous extraction with each
+  clamp unit split into its 40 fingers read 8.7 % more at ss, and on this extraction with the deck's
+  AS, AD, PS and PD taken out 1.5 % less at tt (single runs of 2026-12-25 at about 17:45 and 19:10
+  UTC, not kept).
 
 c_pad is the stretch row that the drawing misses; its wiring capacitance comes from the same GDS
 as before and did not change. The own esd check runs the esd bench on the extraction at ss in
@@ -605,16 +607,18 @@ by `tests/draw_edits.py` and judged in `tests/test_draw_cases.py`, `tests/test_e
 
 | change | kit DRC | kit LVS | signoff drc | signoff lvs | own checks | extraction and rows |
 |---|---|---|---|---|---|---|
-| contact_drop: 21 contacts and 7 Via1 taken from the three easternmost strips of the east column's lowest clamp unit, 7 of the 29 contacts of each strip | clean | match | not run | not run | guard ring and rule script pass | the strip's resistance from VDD rises 26.4 %, the unit's 0.029 %; no row moves |
+| contact_drop: 21 contacts and 7 Via1 taken from the three easternmost strips of the east column's lowest clamp unit, 7 of the 29 contacts of each strip | clean | match | not run | not run | guard ring and rule script pass | the strip's resistance from VDD rises 26.4 %, the unit's 0.029 %; v_pad_pos at ss moves by 0.01 mV |
 | gate_via_cut: the Metal3 landing of the via stack from cal_mux's gate A nmos gate to the SELB line deleted | M3.c1 and V3.c1 | no match | fails (M3.c1, V3.c1) | passes ("6 devices and 6 ports match") | not run | not extracted by the project |
 
 For contact_drop the extraction now follows the drawing: the drain strip at x = 214.58 um reads
 6.088 ohm from the VDD port as drawn and 7.695 ohm with 22 of its contacts left and its Via1 column
-cut, at wcs and 125 C (`studies/esd_pad_network.txt`). The hand figure of the contacts alone is
+cut, at wcs and 125 C (`studies/esd_pad_network.txt`, run of 2026-12-25 19:51 UTC). The hand figure of the contacts alone is
 22 / 22 - 22 / 29 = 0.241 ohm, and the test holds the rise above 0.9 of that. The clamp unit as a
 whole, from VDD to its 20 drain strips and from its 21 source strips to VSS, rises from 1.50553 to
-1.50597 ohm, because the current of three fingers out of 480 finds its way round. No row of the
-specification bounds a finger's contacts, so the case stands on `signoff/pending` as
+1.50597 ohm, because the current of three fingers out of 480 finds its way round. The esd bench at
+ss reads v_pad_pos 5.84437 V against 5.84436 V as drawn, and its other figures do not move in the
+sixth digit. No row of the specification bounds a finger's contacts, so the case stands on
+`signoff/pending` as
 `missing:esd_pad:draw/contact_drop` with these figures. For gate_via_cut, the kit's DRC and LVS
 fail the copy and signoff's drc fails it, while signoff's lvs on Magic's extraction still finds
 every device and port matched (runs of 2026-12-25 on a scratch copy, outside CI).

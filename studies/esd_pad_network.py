@@ -34,13 +34,8 @@ HAND = {"pad": 0.1155, "rail": 0.1570, "vss": 0.0910, "whole": 0.3635}
 HAND_NONE = "none"
 
 
-def hot(found, temperature):
-    return [(first, second, ohms * (1 + coefficient * (temperature - extraction.REFERENCE_C)))
-            for port in extraction.PORTS for first, second, ohms, coefficient in found.resistors[port]]
-
-
 def segments(found, temperature):
-    resistors = hot(found, temperature)
+    resistors = found.at(temperature)
     anodes = [device.nodes["E"] for device in found.devices if device.model == "diodevdd_2kv"]
     cathodes = [device.nodes["B"] for device in found.devices if device.model == "diodevdd_2kv"]
     clamp = [device for device in found.devices if device.model == "sg13_hv_nmos" and device.nets["G"] == "gate"]
@@ -65,7 +60,7 @@ def segments(found, temperature):
 
 
 def unit(found):
-    resistors = hot(found, HOT_C)
+    resistors = found.at(HOT_C)
     inside = [name for name, shape in found.pieces.items() if UNIT_BOX.contains(shape.bbox().center())]
     drains = [name for name in inside if name.startswith("VDD__")]
     sources = [name for name in inside if name.startswith("VSS__")]

@@ -189,17 +189,9 @@ def test_a_strap_against_a_hand_sum(drawn):
     assert found == pytest.approx(hand, rel=0.1)
 
 
-def hot(found):
-    resistors = []
-    for port in PORTS:
-        for first, second, ohms, coefficient in found.resistors[port]:
-            resistors.append((first, second, ohms * (1 + coefficient * (125 - extraction.REFERENCE_C))))
-    return resistors
-
-
 def unit_resistance(found, box):
     """VDD to the clamp unit's drain strips and its source strips to VSS, each group joined, at 125 C."""
-    resistors = hot(found)
+    resistors = found.at(125)
     inside = [name for name, shape in found.pieces.items() if box.contains(shape.bbox().center())]
     drains = [name for name in inside if name.startswith("VDD__")]
     sources = [name for name in inside if name.startswith("VSS__")]
@@ -222,7 +214,7 @@ def test_dropped_contacts_raise_the_clamp_units_resistance(extracted, drawn, tmp
     def strip(found):
         name = next(name for name, shape in found.pieces.items() if shape.bbox().contains(db.Point(214580, 7000)))
         assert name.startswith("VDD__")
-        return network.resistance(hot(found), ["VDD"], [name])
+        return network.resistance(found.at(125), ["VDD"], [name])
     assert strip(dropped) - strip(clean) > 0.9 * (22.0 / 22 - 22.0 / 29)
 
 

@@ -85,6 +85,11 @@ class Extraction:
     pieces: dict
     capacitance: object
 
+    def at(self, temperature):
+        """Every wiring resistor as (first, second, ohms) at a temperature in C."""
+        return [(first, second, ohms * (1 + coefficient * (temperature - REFERENCE_C)))
+                for port in PORTS for first, second, ohms, coefficient in self.resistors[port]]
+
 
 # the kit's deck
 
@@ -114,10 +119,6 @@ def run_deck(gds, folder, schematic=SCHEMATIC):
     if not database.is_file():
         raise ExtractError(f"the kit's LVS deck wrote no database (status {result.returncode}); see {folder / 'deck.out'}")
     return database
-
-
-def _number(value):
-    return f"{value:.6g}"
 
 
 def read_devices(database):
@@ -159,7 +160,7 @@ def read_devices(database):
             value = device.parameter(parameter)
             if value is None or not value > 0:
                 raise ExtractError(f"device {device.expanded_name()} has no {parameter}")
-            sizes[spice] = f"{_number(value)}{unit}"
+            sizes[spice] = f"{value:.6g}{unit}"
         devices.append(Device(f"X{LETTERS[model]}{device.id()}", model, sizes, nets, shapes))
     if not devices:
         raise ExtractError(f"the deck found no device in {CELL}")

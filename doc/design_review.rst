@@ -441,3 +441,23 @@ pad's extraction and the mux's benches.
      - Both mux benches stop with an error when a figure is missing or not finite. signoff
        still only notes a void run of a stretch row, and both ron rows are stretch rows.
      - ``tests/test_cal_mux.py`` (open and shorted stand-ins).
+
+
+Review of the pad's documents
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The rail rows claimed any 2 kV discharge; a 2 ns rise passes 5.3 V at ss. No document
+       bounded the VDD ramp.
+     - medium
+     - The documents name the 8.6 ns network and the 20 us ramp.
+     - ``doc/esd_pad.md``, the datasheet.

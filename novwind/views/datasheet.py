@@ -52,6 +52,12 @@ CELLS = {
     }),
 }
 
+# conditions of use that no row of the cell bounds, printed under its corners
+USE = {
+    "esd_pad": "VDD must ramp from 0 V to its supply in 20 us or longer; a faster ramp can turn the clamp on for "
+               "the length of the ramp.",
+}
+
 
 class DatasheetError(RuntimeError):
     pass
@@ -665,7 +671,7 @@ def document(name, config, limits, cell, rows, run, pending_rows, signoff, image
     lines += ["## Corners", "",
               "Every row is simulated at each corner unless the row names fewer.", ""]
     lines += _table(["corner", "process", "VDD (V)", "temperature (C)", "res", "cap", "parameters"], corner_rows)
-    lines += [""]
+    lines += [""] + ([USE[name], ""] if name in USE else [])
 
     table = []
     for row in rows:

@@ -235,8 +235,10 @@ behind (the Makefile removes its target before each rule runs). signoff/esd_pad.
 the pad's `extracted` netlist, and `signoff run signoff/esd_pad.toml` measures every row on it at
 tt, ss and ff and ends SIGNOFF PASS. The c_pad stretch row is missed at 402.7 fF and stands on
 `signoff/pending`. The hbm bench (`benches/esd_pad/hbm.sp`) discharges a 2 kV human-body model
-into PAD in the four stress modes, and the project's own rows in `signoff/esd_pad.toml` hold the
-clamp's drain under 5.3 V in each and print the pad's voltage as stretch rows, two of which miss.
+into PAD in the four stress modes. The project's own rows in `signoff/esd_pad.toml` hold the
+clamp's drain under 5.3 V in each with the 8.6 ns network; a 2 ns rise, the fast end of the
+standard's window, takes it over 5.3 V at ss. Further rows print the pad's voltage as stretch rows,
+two of which miss.
 `studies/esd_pad_crossings.py` runs the esd and dc benches at the corner crossings outside CI, and
 `studies/esd_pad_draw.py` runs the changes of the review's random draw that no row sees, each a
 patch in `tests/cases/draw/` with its row in `signoff/pending` (`make esd-studies`). `cells/esd_pad.cdl` is the same netlist as `cells/esd_pad.spice`

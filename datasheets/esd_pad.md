@@ -1,6 +1,6 @@
 # esd_pad
 
-esd_pad is the ESD-protected RF pad before the balun. Its layout is `build/gds/esd_pad.gds`. This datasheet was written by `python3 -m novwind.views.datasheet esd_pad` from the sign-off run `1.6c-PASS-20261225T190605Z-0dc6dab6` and is rebuilt, never edited by hand.
+esd_pad is the ESD-protected RF pad before the balun. Its layout is `build/gds/esd_pad.gds`. This datasheet was written by `python3 -m novwind.views.datasheet esd_pad` from the sign-off run `1.6c-PASS-20261226T023028Z-0dc6dab6` and is rebuilt, never edited by hand.
 
 The run's verdict was SIGNOFF PASS.
 
@@ -22,26 +22,28 @@ Every row is simulated at each corner unless the row names fewer.
 | ss | ss | 3 | 125 | wcs | wcs | none |
 | ff | ff | 3.6 | -40 | bcs | bcs | none |
 
+VDD must ramp from 0 V to its supply in 20 us or longer; a faster ramp can turn the clamp on for the length of the ramp.
+
 ## Specification
 
 Values are in the unit of the row's limit. The margin is the distance to the nearer limit, negative where a value misses it, taken at the value of least margin over the corners, samples and conditions. A binding row gates sign-off and a stretch row does not. Every value was taken on the layout netlist by the run in the last column.
 
 | row | definition | limit | kind | tt | ss | ff | worst margin | status | run |
 |---|---|---|---|---|---|---|---|---|---|
-| v_pad_pos | peak pad voltage while +1 A is forced into PAD for 100 ns (10 ns edges), VSS grounded, VDD unpowered | at most 6 V | stretch | 5.5204 | 5.8444 | 5.2865 | 0.15564 V (2.6 % of the limit) at ss | met | `1.6c-PASS-20261225T190605Z-0dc6dab6` |
-| v_pad_neg | peak pad voltage magnitude while -1 A is forced out of PAD for 100 ns, VSS grounded, VDD unpowered | at most 6 V | stretch | 4.6254 | 4.6567 | 4.6006 | 1.3433 V (22.4 % of the limit) at ss | met | `1.6c-PASS-20261225T190605Z-0dc6dab6` |
-| leakage | worst pad current magnitude with PAD at 0 V and at 3.3 V, rails at 0 and 3.3 V | at most 50 nA | stretch | 0.013308 | 0.013308 | 0.013308 | 49.987 nA (100.0 % of the limit) at tt temp=85 vdd=3.3 | met | `1.6c-PASS-20261225T190605Z-0dc6dab6` |
-| c_pad | pad capacitance, Im(Y)/(2 pi f) at 1 GHz, worst over PAD bias 0 to 3.3 V, rails powered | at most 300 fF | stretch | 335.46 | 402.71 | 314.36 | -102.71 fF (-34.2 % of the limit) at ss | missed | `1.6c-PASS-20261225T190605Z-0dc6dab6` |
-| supply_current | VDD current with PAD at 0 V and the clamp off, at the corner's supply and temperature | at most 10 uA | binding | 0.00046303 | 0.056203 | 0.00077084 | 9.9438 uA (99.4 % of the limit) at ss | met | `1.6c-PASS-20261225T190605Z-0dc6dab6` |
-| ramp_trigger | peak clamp current while VDD ramps from 0 V to the corner's supply in 20 us, PAD floating | at most 1 mA | binding | 0.0035566 | 0.0016116 | 0.0062422 | 0.99376 mA (99.4 % of the limit) at ff | met | `1.6c-PASS-20261225T190605Z-0dc6dab6` |
-| hbm_rail_pos_vss | peak \|VDD - VSS\| in a 2 kV HBM discharge into PAD, VSS grounded, VDD open; BVDSSNHV045, SG13G2 Process Specification, section 2.4 | at most 5.3 V | binding | 3.5472 | 3.993 | 3.0999 | 1.307 V (24.7 % of the limit) at ss | met | `1.6c-PASS-20261225T190605Z-0dc6dab6` |
-| hbm_rail_neg_vss | peak \|VDD - VSS\| in a -2 kV HBM discharge into PAD, VSS grounded, VDD open; BVDSSNHV045, SG13G2 Process Specification, section 2.4 | at most 5.3 V | binding | 0.21461 | 0.20604 | 0.21396 | 5.0854 V (96.0 % of the limit) at tt | met | `1.6c-PASS-20261225T190605Z-0dc6dab6` |
-| hbm_rail_pos_vdd | peak \|VDD - VSS\| in a 2 kV HBM discharge into PAD, VDD grounded, VSS open; BVDSSNHV045, SG13G2 Process Specification, section 2.4 | at most 5.3 V | binding | 0.19932 | 0.19319 | 0.20028 | 5.0997 V (96.2 % of the limit) at ff | met | `1.6c-PASS-20261225T190605Z-0dc6dab6` |
-| hbm_rail_neg_vdd | peak \|VDD - VSS\| in a -2 kV HBM discharge into PAD, VDD grounded, VSS open; BVDSSNHV045, SG13G2 Process Specification, section 2.4 | at most 5.3 V | binding | 3.5343 | 4.0062 | 3.1111 | 1.2938 V (24.4 % of the limit) at ss | met | `1.6c-PASS-20261225T190605Z-0dc6dab6` |
-| hbm_pad_pos_vss | peak PAD voltage in a 2 kV HBM discharge into PAD, VSS grounded, VDD open | at most 6 V | stretch | 6.2369 | 6.6064 | 5.9728 | -0.60644 V (-10.1 % of the limit) at ss | missed | `1.6c-PASS-20261225T190605Z-0dc6dab6` |
-| hbm_pad_neg_vss | peak PAD voltage magnitude in a -2 kV HBM discharge into PAD, VSS grounded, VDD open | at most 6 V | stretch | 5.4009 | 5.4529 | 5.3627 | 0.54708 V (9.1 % of the limit) at ss | met | `1.6c-PASS-20261225T190605Z-0dc6dab6` |
-| hbm_pad_pos_vdd | peak PAD voltage over VDD in a 2 kV HBM discharge into PAD, VDD grounded, VSS open | at most 6 V | stretch | 4.0077 | 3.9983 | 4.0078 | 1.9922 V (33.2 % of the limit) at ff | met | `1.6c-PASS-20261225T190605Z-0dc6dab6` |
-| hbm_pad_neg_vdd | peak PAD voltage magnitude under VDD in a -2 kV HBM discharge into PAD, VDD grounded, VSS open | at most 6 V | stretch | 7.598 | 8.0241 | 7.2987 | -2.0241 V (-33.7 % of the limit) at ss | missed | `1.6c-PASS-20261225T190605Z-0dc6dab6` |
+| v_pad_pos | peak pad voltage while +1 A is forced into PAD for 100 ns (10 ns edges), VSS grounded, VDD unpowered | at most 6 V | stretch | 5.5204 | 5.8444 | 5.2865 | 0.15564 V (2.6 % of the limit) at ss | met | `1.6c-PASS-20261226T023028Z-0dc6dab6` |
+| v_pad_neg | peak pad voltage magnitude while -1 A is forced out of PAD for 100 ns, VSS grounded, VDD unpowered | at most 6 V | stretch | 4.6254 | 4.6567 | 4.6006 | 1.3433 V (22.4 % of the limit) at ss | met | `1.6c-PASS-20261226T023028Z-0dc6dab6` |
+| leakage | worst pad current magnitude with PAD at 0 V and at 3.3 V, rails at 0 and 3.3 V | at most 50 nA | stretch | 0.013308 | 0.013308 | 0.013308 | 49.987 nA (100.0 % of the limit) at tt temp=85 vdd=3.3 | met | `1.6c-PASS-20261226T023028Z-0dc6dab6` |
+| c_pad | pad capacitance, Im(Y)/(2 pi f) at 1 GHz, worst over PAD bias 0 to 3.3 V, rails powered | at most 300 fF | stretch | 335.46 | 402.71 | 314.36 | -102.71 fF (-34.2 % of the limit) at ss | missed | `1.6c-PASS-20261226T023028Z-0dc6dab6` |
+| supply_current | VDD current with PAD at 0 V and the clamp off, at the corner's supply and temperature | at most 10 uA | binding | 0.00046303 | 0.056203 | 0.00077084 | 9.9438 uA (99.4 % of the limit) at ss | met | `1.6c-PASS-20261226T023028Z-0dc6dab6` |
+| ramp_trigger | peak clamp current while VDD ramps from 0 V to the corner's supply in 20 us, PAD floating | at most 1 mA | binding | 0.0035566 | 0.0016116 | 0.0062422 | 0.99376 mA (99.4 % of the limit) at ff | met | `1.6c-PASS-20261226T023028Z-0dc6dab6` |
+| hbm_rail_pos_vss | peak \|VDD - VSS\| in a 2 kV HBM discharge into PAD through 1.5 kohm and 7.5 uH (8.6 ns rise into a short), VSS grounded, VDD open; BVDSSNHV045, SG13G2 Process Specification, section 2.4 | at most 5.3 V | binding | 3.5472 | 3.993 | 3.0999 | 1.307 V (24.7 % of the limit) at ss | met | `1.6c-PASS-20261226T023028Z-0dc6dab6` |
+| hbm_rail_neg_vss | peak \|VDD - VSS\| in a -2 kV HBM discharge into PAD through 1.5 kohm and 7.5 uH (8.6 ns rise into a short), VSS grounded, VDD open; BVDSSNHV045, SG13G2 Process Specification, section 2.4 | at most 5.3 V | binding | 0.21461 | 0.20604 | 0.21396 | 5.0854 V (96.0 % of the limit) at tt | met | `1.6c-PASS-20261226T023028Z-0dc6dab6` |
+| hbm_rail_pos_vdd | peak \|VDD - VSS\| in a 2 kV HBM discharge into PAD through 1.5 kohm and 7.5 uH (8.6 ns rise into a short), VDD grounded, VSS open; BVDSSNHV045, SG13G2 Process Specification, section 2.4 | at most 5.3 V | binding | 0.19932 | 0.19319 | 0.20028 | 5.0997 V (96.2 % of the limit) at ff | met | `1.6c-PASS-20261226T023028Z-0dc6dab6` |
+| hbm_rail_neg_vdd | peak \|VDD - VSS\| in a -2 kV HBM discharge into PAD through 1.5 kohm and 7.5 uH (8.6 ns rise into a short), VDD grounded, VSS open; BVDSSNHV045, SG13G2 Process Specification, section 2.4 | at most 5.3 V | binding | 3.5343 | 4.0062 | 3.1111 | 1.2938 V (24.4 % of the limit) at ss | met | `1.6c-PASS-20261226T023028Z-0dc6dab6` |
+| hbm_pad_pos_vss | peak PAD voltage in a 2 kV HBM discharge into PAD, VSS grounded, VDD open | at most 6 V | stretch | 6.2369 | 6.6064 | 5.9728 | -0.60644 V (-10.1 % of the limit) at ss | missed | `1.6c-PASS-20261226T023028Z-0dc6dab6` |
+| hbm_pad_neg_vss | peak PAD voltage magnitude in a -2 kV HBM discharge into PAD, VSS grounded, VDD open | at most 6 V | stretch | 5.4009 | 5.4529 | 5.3627 | 0.54708 V (9.1 % of the limit) at ss | met | `1.6c-PASS-20261226T023028Z-0dc6dab6` |
+| hbm_pad_pos_vdd | peak PAD voltage over VDD in a 2 kV HBM discharge into PAD, VDD grounded, VSS open | at most 6 V | stretch | 4.0077 | 3.9983 | 4.0078 | 1.9922 V (33.2 % of the limit) at ff | met | `1.6c-PASS-20261226T023028Z-0dc6dab6` |
+| hbm_pad_neg_vdd | peak PAD voltage magnitude under VDD in a -2 kV HBM discharge into PAD, VDD grounded, VSS open | at most 6 V | stretch | 7.598 | 8.0241 | 7.2987 | -2.0241 V (-33.7 % of the limit) at ss | missed | `1.6c-PASS-20261226T023028Z-0dc6dab6` |
 
 leakage is simulated at temp = 85, vdd = 3.3 at each corner.
 
@@ -76,7 +78,7 @@ The pad and the VDD rail while +1 A is forced into PAD for 100 ns with 10 ns edg
 
 ## Run
 
-The run id `1.6c-PASS-20261225T190605Z-0dc6dab6` joins signoff's version (1.6c), the verdict (PASS), the UTC time at which the run wrote its report.json (2026-12-25 19:06:05) and the first 8 hex digits of a SHA-256 over the run's input hashes (0dc6dab6), one `path hash` line per input in path order. The datasheet read build/signoff/esd_pad/report.json and spec/values.csv. The run read these inputs (first 16 hex digits of each SHA-256):
+The run id `1.6c-PASS-20261226T023028Z-0dc6dab6` joins signoff's version (1.6c), the verdict (PASS), the UTC time at which the run wrote its report.json (2026-12-26 02:30:28) and the first 8 hex digits of a SHA-256 over the run's input hashes (0dc6dab6), one `path hash` line per input in path order. The datasheet read build/signoff/esd_pad/report.json and spec/values.csv. The run read these inputs (first 16 hex digits of each SHA-256):
 
 | input | SHA-256 |
 |---|---|

@@ -32,14 +32,15 @@ are repeated instances, never `m=`.
 | rail clamp | 12 x sg13_hv_nmos, VDD to VSS | 40 fingers of 10 um each, 4.8 mm, L 0.45 um |
 
 During a fast event the timer node stays near VSS, so the three inverters drive the clamp gate to
-the rail and the clamp conducts. On a normal power-up the timer node follows VDD with a lag of
-RC dV/dt (about 0.25 V on a 20 us ramp), and the clamp must stay off. The first inverter is
-skewed to its nmos, so its threshold sits low and it keeps its output low while the timer node
-lags. The pull-down holds the clamp gate at VSS while VDD is too low for the inverters to drive
-it. The timer's RC is 1.33 us at nominal values, 1.07 us at ff, -40 C, bcs and 1.64 us at ss,
-125 C, wcs (hand values from the kit's sheet resistance, its temperature coefficient and the MIM
-area capacitance, in `studies/esd_pad_timer.txt`), so even at the low corner the timer lasts
-ten times the 100 ns event.
+the rail and the clamp conducts. On a normal power-up the timer node follows VDD with a lag of RC
+dV/dt (about 0.25 V on a 20 us ramp), and the clamp must stay off. VDD must ramp from 0 V to its
+supply in 20 us or longer; a faster ramp can turn the clamp on for the length of the ramp. The
+first inverter is skewed to its nmos, so its threshold sits low and it keeps its output low while
+the timer node lags. The pull-down holds the clamp gate at VSS while VDD is too low for the
+inverters to drive it. The timer's RC is 1.33 us at nominal values, 1.07 us at ff, -40 C, bcs and
+1.64 us at ss, 125 C, wcs (hand values from the kit's sheet resistance, its temperature coefficient
+and the MIM area capacitance, in `studies/esd_pad_timer.txt`), so even at the low corner the timer
+lasts ten times the 100 ns event.
 
 The inverters hold VDD across their gates in operation, so they take the lengths at which the
 SG13G2 Process Specification rates the gate for 3.3 V (0.6 um for the HV-NMOS in section 2.4,
@@ -303,7 +304,9 @@ not at hand here. The current window into a short at 2 kV (1.20 to 1.48 A peak, 
 it. With 7.5 uH the pulse into a short peaks at 1.22 A, rises in 8.6 ns and decays in 150 ns, which
 also reproduces the 1.22 A of the review's run. The source is a 2 kV step, 0.1 ns
 long, into the uncharged capacitor, which is the same discharge as the charged capacitor switched
-onto PAD. The tester's stray capacitances are left out.
+onto PAD. The tester's stray capacitances are left out. The rail rows hold for this network. With the
+fastest rise that the window allows (2 ns into a short), the rail passes 5.3 V at ss and at tt at
+125 C, so that case is failing.
 
 The deck runs four stress modes in turn with `alterparam`. The grounded supply is tied to ground
 through 1 milliohm and the other is left open through 1 Gohm.
